@@ -1,0 +1,52 @@
+weald conv, whole circuit in regulation with RUN high
+.include ../cells/weald.spice
+.param vin=0.35 ratio=3 load_ua=20
+.param vstart={0.75-0.03}
+
+* photovoltaic cell
+vcell cell 0 {vin}
+rcell cell vin_cell 10
+ccell vin_cell 0 1n
+vmeter_in vin_cell vin 0
+
+* radio side
+vclk clk_src 0 pulse(0 {vdd} 0 2n 2n 248n 500n)
+rclk clk_src clk 1k
+vrun run_src 0 {vdd}
+rrun run_src run 1k
+vref vref_src 0 0.5
+rref vref_src vref 10k
+
+* strap, tied to VOUT for 3:1 and to VSS for 2:1
+rstrap_hi vout range {ratio > 2.5 ? 1 : 1e12}
+rstrap_lo range 0 {ratio > 2.5 ? 1e12 : 1}
+
+xdut vin vout 0 clk run range vref pgood weald
+
+* load
+vmeter_out vout vout_load 0
+cout vout_load 0 500p
+iload vout_load 0 {load_ua*1u}
+cpgood pgood 0 50f
+
+.ic v(vout)={vstart} v(pgood)={vstart}
+.tran 1n 60.4u
+.control
+set num_threads=1
+save v(clk) v(vin) i(vmeter_in) v(vout) i(vmeter_out) v(pgood) i(vclk) i(vrun) i(vref) v(clk_src) v(run_src)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata conv.dat v(clk) v(vin) i(vmeter_in) v(vout) i(vmeter_out)
+
+* energy of the other sources over the measured cycles
+meas tran e_clk integ par('-v(clk_src)*i(vclk)') from=10u to=60u
+meas tran e_run integ par('-v(run_src)*i(vrun)') from=10u to=60u
+meas tran e_vref integ par('-0.5*i(vref)') from=10u to=60u
+meas tran vout_min min v(vout) from=10u to=60u
+let e_clk_pj = e_clk*1e12
+let e_run_pj = e_run*1e12
+let e_vref_pj = e_vref*1e12
+print e_clk_pj e_run_pj e_vref_pj
+.endc
+.end

@@ -1,0 +1,51 @@
+weald handoff, cold start hands the rail to the main stage
+.include ../cells/weald.spice
+.param vin=0.35 ratio=3 load_ua=20
+.param vstart=0.63
+
+* photovoltaic cell
+vcell cell 0 {vin}
+rcell cell vin_cell 10
+ccell vin_cell 0 1n
+vmeter_in vin_cell vin 0
+
+* radio: clock running throughout, load released by PGOOD, RUN about 15 us after PGOOD
+vclk clk_src 0 pulse(0 {vdd} 0 2n 2n 248n 500n)
+rclk clk_src clk 1k
+rboot pgood boot 1meg
+cboot boot 0 20p
+brun run_src 0 v={vdd}*0.5*(1+tanh((v(boot)-0.35)/0.002))
+rrun run_src run 1k
+vref vref_src 0 0.5
+rref vref_src vref 10k
+
+* strap tied from 0 V, so valid before PGOOD
+rstrap_hi vout range {ratio > 2.5 ? 1 : 1e12}
+rstrap_lo range 0 {ratio > 2.5 ? 1e12 : 1}
+
+xdut vin vout 0 clk run range vref pgood weald
+
+* load, 200 pF for cold start
+vmeter_out vout vout_load 0
+cout vout_load 0 200p
+bload vout_load 0 i={load_ua*1u}*0.5*(1+tanh((v(pgood)-0.35)/0.01))
+
+.ic v(vout)={vstart} v(pgood)=0
+.tran 1n 110u
+.control
+set num_threads=1
+save v(vout) v(pgood) v(run) v(clk)
+run
+meas tran t_pgood when v(pgood)=0.35 rise=1
+meas tran t_run when v(run)={vdd/2} rise=1
+let t_from = t_run + 10u
+let t_to = t_run + 60u
+meas tran vout_mean avg v(vout) from=$&t_from to=$&t_to
+meas tran ripple_mv pp v(vout) from=$&t_from to=$&t_to
+meas tran vout_min min v(vout) from=$&t_pgood to=$&t_to
+meas tran pgood_min min v(pgood) from=$&t_pgood to=$&t_to
+let t_pgood_us = t_pgood*1e6
+let t_run_us = t_run*1e6
+print t_pgood_us t_run_us
+.endc
+.end
