@@ -8,6 +8,8 @@ cload fb 0 5f
 set num_threads=1
 run
 meas tran fb_final find v(fb) at=19u
-meas tran fb_1us find v(fb) at=1.05u
+meas tran fb_50ns find v(fb) at=1.05u
+meas tran fb_500ns find v(fb) at=1.5u
+meas tran i_en avg i(vvout) from=15u to=19u
 .endc
 .end

@@ -6,9 +6,10 @@
 xrtop VOUT FB VSS rhigh w=0.5u l=183.8u b=3 m=1
 xrbot FB nbot VSS rhigh w=0.5u l=183.8u b=7 m=1
 
-* compensation, 2:1 against the string
-* 1.0 pF under FB swamps about 30 fF of comparator gate and wiring, so FB tracks VOUT within a few ns
-xctop VOUT FB cap_cmim w=36.5u l=36.5u
+* compensation
+* 1.0 pF under FB swamps the comparator gate and wiring, and the top takes 2.2 pF
+* in place of 2.0 pF to balance about 0.1 pF of string capacitance on FB
+xctop VOUT FB cap_cmim w=38.6u l=38.6u
 xcbot FB VSS cap_cmim w=25.8u l=25.8u
 
 * enable
