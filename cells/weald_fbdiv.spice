@@ -2,7 +2,7 @@
 .subckt weald_fbdiv VOUT VSS EN FB
 
 * string, 1:2
-* 2 MOhm over 4 MOhm keeps the string at 94 nW from 0.75 V
+* about 2.4 MOhm over 4.8 MOhm keeps the string near 80 nW from 0.75 V
 xrtop VOUT FB VSS rhigh w=0.5u l=183.8u b=3 m=1
 xrbot FB nbot VSS rhigh w=0.5u l=183.8u b=7 m=1
 
