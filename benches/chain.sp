@@ -41,11 +41,12 @@ meas tran t_run when v(run)={vdd/2} rise=1
 let t_from = t_run + 10u
 let t_to = t_run + 60u
 meas tran vout_mean avg v(vout) from=$&t_from to=$&t_to
-meas tran ripple_mv pp v(vout) from=$&t_from to=$&t_to
+meas tran ripple_v pp v(vout) from=$&t_from to=$&t_to
+let ripple_mv = ripple_v*1e3
 meas tran vout_min min v(vout) from=$&t_pgood to=$&t_to
 meas tran vout_peak max v(vout)
 let t_pgood_us = t_pgood*1e6
 let t_run_us = t_run*1e6
-print t_pgood_us t_run_us
+print t_pgood_us t_run_us ripple_mv
 .endc
 .end

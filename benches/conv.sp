@@ -2,6 +2,8 @@ weald conv, whole circuit in regulation with RUN high
 .include ../cells/weald.spice
 .param vin=0.35 ratio=3 load_ua=20
 .param vstart={0.75-0.03}
+* run_level=0 holds RUN low, so cold start stays armed
+.param run_level=1
 
 * photovoltaic cell
 vcell cell 0 {vin}
@@ -12,7 +14,7 @@ vmeter_in vin_cell vin 0
 * radio side
 vclk clk_src 0 pulse(0 {vdd} 0 2n 2n 248n 500n)
 rclk clk_src clk 1k
-vrun run_src 0 {vdd}
+vrun run_src 0 {vdd*run_level}
 rrun run_src run 1k
 vref vref_src 0 0.5
 rref vref_src vref 10k

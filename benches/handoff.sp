@@ -2,6 +2,8 @@ weald handoff, cold start hands the rail to the main stage
 .include ../cells/weald.spice
 .param vin=0.35 ratio=3 load_ua=20
 .param vstart=0.63
+* radio_boot=1 powers the radio from PGOOD: VREF about 2 us and CLK about 5 us after it
+.param radio_boot=0
 
 * photovoltaic cell
 vcell cell 0 {vin}
@@ -9,14 +11,20 @@ rcell cell vin_cell 10
 ccell vin_cell 0 1n
 vmeter_in vin_cell vin 0
 
-* radio: clock running throughout, load released by PGOOD, RUN about 15 us after PGOOD
-vclk clk_src 0 pulse(0 {vdd} 0 2n 2n 248n 500n)
+* radio
+* load released by PGOOD, RUN about 20 us after PGOOD
+rrefboot pgood refboot 1meg
+crefboot refboot 0 3p
+rclkboot pgood clkboot 1meg
+cclkboot clkboot 0 7.5p
+rrunboot pgood runboot 1meg
+crunboot runboot 0 30p
+vclk clk_free 0 pulse(0 {vdd} 0 2n 2n 248n 500n)
+bclk clk_src 0 v=v(clk_free)*({radio_boot} > 0.5 ? 0.5*(1+tanh((v(clkboot)-0.35)/0.002)) : 1)
 rclk clk_src clk 1k
-rboot pgood boot 1meg
-cboot boot 0 20p
-brun run_src 0 v={vdd}*0.5*(1+tanh((v(boot)-0.35)/0.002))
+brun run_src 0 v={vdd}*0.5*(1+tanh((v(runboot)-0.35)/0.002))
 rrun run_src run 1k
-vref vref_src 0 0.5
+bref vref_src 0 v=0.5*({radio_boot} > 0.5 ? 0.5*(1+tanh((v(refboot)-0.35)/0.002)) : 1)
 rref vref_src vref 10k
 
 * strap tied from 0 V, so valid before PGOOD
@@ -31,21 +39,22 @@ cout vout_load 0 200p
 bload vout_load 0 i={load_ua*1u}*0.5*(1+tanh((v(pgood)-0.35)/0.01))
 
 .ic v(vout)={vstart} v(pgood)=0
-.tran 1n 110u
+.tran 1n 120u
 .control
 set num_threads=1
-save v(vout) v(pgood) v(run) v(clk)
+save v(vout) v(pgood) v(run) v(clk) v(vref)
 run
 meas tran t_pgood when v(pgood)=0.35 rise=1
 meas tran t_run when v(run)={vdd/2} rise=1
 let t_from = t_run + 10u
 let t_to = t_run + 60u
 meas tran vout_mean avg v(vout) from=$&t_from to=$&t_to
-meas tran ripple_mv pp v(vout) from=$&t_from to=$&t_to
+meas tran ripple_v pp v(vout) from=$&t_from to=$&t_to
 meas tran vout_min min v(vout) from=$&t_pgood to=$&t_to
 meas tran pgood_min min v(pgood) from=$&t_pgood to=$&t_to
 let t_pgood_us = t_pgood*1e6
 let t_run_us = t_run*1e6
-print t_pgood_us t_run_us
+let ripple_mv = ripple_v*1e3
+print t_pgood_us t_run_us ripple_mv
 .endc
 .end
