@@ -31,7 +31,7 @@ vmeter_out vout vout_load 0
 cout vout_load 0 200p
 bload vout_load 0 i=0.5*(1+tanh((v(pgood)-0.35)/0.01))*(1u + ({load_ua}-1)*1u*v(run)/{vdd})
 
-.tran 1n 400u
+.tran 20n 400u
 .control
 set num_threads=1
 save v(vout) v(pgood) v(run) v(clk)

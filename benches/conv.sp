@@ -32,7 +32,7 @@ iload vout_load 0 {load_ua*1u}
 cpgood pgood 0 50f
 
 .ic v(vout)={vstart} v(pgood)={vstart}
-.tran 1n 60.4u
+.tran 20n 60.4u
 .control
 set num_threads=1
 save v(clk) v(vin) i(vmeter_in) v(vout) i(vmeter_out) v(pgood) i(vclk) i(vrun) i(vref) v(clk_src) v(run_src)
@@ -42,9 +42,12 @@ set wr_vecnames
 wrdata conv.dat v(clk) v(vin) i(vmeter_in) v(vout) i(vmeter_out)
 
 * energy of the other sources over the measured cycles
-meas tran e_clk integ par('-v(clk_src)*i(vclk)') from=10u to=60u
-meas tran e_run integ par('-v(run_src)*i(vrun)') from=10u to=60u
-meas tran e_vref integ par('-0.5*i(vref)') from=10u to=60u
+let p_clk = -v(clk_src)*i(vclk)
+let p_run = -v(run_src)*i(vrun)
+let p_vref = -0.5*i(vref)
+meas tran e_clk integ p_clk from=10u to=60u
+meas tran e_run integ p_run from=10u to=60u
+meas tran e_vref integ p_vref from=10u to=60u
 meas tran vout_min min v(vout) from=10u to=60u
 let e_clk_pj = e_clk*1e12
 let e_run_pj = e_run*1e12

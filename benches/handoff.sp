@@ -39,7 +39,7 @@ cout vout_load 0 200p
 bload vout_load 0 i={load_ua*1u}*0.5*(1+tanh((v(pgood)-0.35)/0.01))
 
 .ic v(vout)={vstart} v(pgood)=0
-.tran 1n 120u
+.tran 20n 120u
 .control
 set num_threads=1
 save v(vout) v(pgood) v(run) v(clk) v(vref)
