@@ -8,11 +8,15 @@ CORNER ?= tt
 export TMPDIR := /tmp
 export TERM ?= xterm
 
-.PHONY: all ctrl test pytest signoff conv bench clean
+.PHONY: all setup ctrl test pytest signoff conv bench clean
 
 all: ctrl
 
 ctrl: build/weald_ctrl.spice
+
+# python packages of the meter and its tests
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
 
 build/weald_ctrl.json: rtl/weald_ctrl.sv scripts/synth_ctrl.tcl
 	mkdir -p build

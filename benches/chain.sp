@@ -31,13 +31,13 @@ vmeter_out vout vout_load 0
 cout vout_load 0 200p
 bload vout_load 0 i=0.5*(1+tanh((v(pgood)-0.35)/0.01))*(1u + ({load_ua}-1)*1u*v(run)/{vdd})
 
-.tran 20n 400u
+.tran 1n 400u
 .control
 set num_threads=1
 save v(vout) v(pgood) v(run) v(clk)
 run
 meas tran t_pgood when v(pgood)=0.35 rise=1
-meas tran t_run when v(run)={vdd/2} rise=1
+meas tran t_run when v(run)=0.35 rise=1
 let t_from = t_run + 10u
 let t_to = t_run + 60u
 meas tran vout_mean avg v(vout) from=$&t_from to=$&t_to

@@ -32,7 +32,7 @@ iload vout_load 0 {load_ua*1u}
 cpgood pgood 0 50f
 
 .ic v(vout)={vstart} v(pgood)={vstart}
-.tran 20n 60.4u
+.tran 1n 60.4u
 .control
 set num_threads=1
 save v(clk) v(vin) i(vmeter_in) v(vout) i(vmeter_out) v(pgood) i(vclk) i(vrun) i(vref) v(clk_src) v(run_src)

@@ -39,13 +39,13 @@ cout vout_load 0 200p
 bload vout_load 0 i={load_ua*1u}*0.5*(1+tanh((v(pgood)-0.35)/0.01))
 
 .ic v(vout)={vstart} v(pgood)=0
-.tran 20n 120u
+.tran 1n 120u
 .control
 set num_threads=1
 save v(vout) v(pgood) v(run) v(clk) v(vref)
 run
 meas tran t_pgood when v(pgood)=0.35 rise=1
-meas tran t_run when v(run)={vdd/2} rise=1
+meas tran t_run when v(run)=0.35 rise=1
 let t_from = t_run + 10u
 let t_to = t_run + 60u
 meas tran vout_mean avg v(vout) from=$&t_from to=$&t_to

@@ -25,7 +25,7 @@ cout vout 0 500p
 cpgood pgood 0 50f
 
 .ic v(vout)=0.75 v(pgood)=0.75
-.tran 20n 60u
+.tran 1n 60u
 .control
 set num_threads=1
 save v(vin) i(vmeter_in) v(vout) v(xdut.ta0) v(xdut.tb0)
@@ -33,8 +33,8 @@ run
 
 * a window of whole pulse groups: from the fifth firing to the twenty-fifth
 let fired = v(xdut.ta0) + v(xdut.tb0)
-meas tran t_first when fired={vdd/2} rise=5
-meas tran t_last when fired={vdd/2} rise=25
+meas tran t_first when fired=0.35 rise=5
+meas tran t_last when fired=0.35 rise=25
 let p_in = v(vin)*i(vmeter_in)
 meas tran e_in integ p_in from=$&t_first to=$&t_last
 meas tran vout_first find v(vout) at=$&t_first

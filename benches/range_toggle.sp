@@ -28,7 +28,7 @@ iload vout_load 0 {load_ua*1u}
 cpgood pgood 0 50f
 
 .ic v(vout)=0.75 v(pgood)=0.75
-.tran 20n 60u
+.tran 1n 60u
 .control
 set num_threads=1
 save v(vout) v(range)
