@@ -36,7 +36,7 @@ signoff: ctrl
 
 # the main job, one typical conv run
 conv: ctrl
-	signoff sim $(CONFIG) conv --corner tt
+	signoff sim $(CONFIG) conv --corner tt --at vin=0.32 --at ratio=3 --at load_ua=20 -j 1
 
 # one bench at one corner: make bench BENCH=ring CORNER=slow_cold
 bench: ctrl
