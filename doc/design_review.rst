@@ -20,7 +20,7 @@ run. Figures are from the schematic with estimated wire loads.
    * - R1
      - Cold-start ring on long channels runs at 5 to 10 kHz at slow_cold and 0.35 V, and the pump gives about 15 nA into 0.70 V
      - fatal
-     - Ring and buffers short (0.35 um, where this kit's devices carry the most current per width at 0.35 V), 30 fF MIM on each ring node, buffers sized for about 51 pF a phase
+     - Ring and buffers short (0.35 um, where this kit's devices carry far more current than at 0.13 um), 30 fF MIM on each ring node, buffers sized for about 51 pF a phase
      - ring at slow_cold and 0.35 V before the pump was sized: 289 kHz, 3.61 uS of frequency times stage capacitance against 2.5 uS. pump: 0.303 uA at slow_cold against 0.3 uA, every one of 30 mismatch samples starts
    * - R2
      - Handoff on 200 pF: a one-unit first packet 0.5 to 1.5 periods after PGOOD lets VOUT fall through the falling trip
@@ -36,7 +36,7 @@ run. Figures are from the schematic with estimated wire loads.
      - PGOOD and OV trips move with the threshold
      - serious
      - Trips as corner ranges, threshold-referenced trip stages
-     - pgood ramp 0 to 1.2 V and back: rising 0.715, 0.692 and 0.711 V, falling 0.577, 0.513 and 0.591 V at tt, slow_cold and fast_hot, hysteresis at least 120 mV. The 1 to 20 uA step at slow_cold is not run
+     - pgood ramp 0 to 1.2 V and back: rising 0.715, 0.692 and 0.711 V, falling 0.577, 0.513 and 0.591 V at tt, slow_cold and fast_hot, hysteresis at least 119 mV. The 1 to 20 uA step at slow_cold is not run
    * - R5
      - With RUN low the pump overpowers regulation at 0.60 V
      - serious
