@@ -66,7 +66,7 @@ run. Figures are from the schematic with estimated wire loads.
      - CI time of the whole-circuit runs
      - serious
      - Keep the controller small and time one conv run first
-     - conv at tt took 4.7 CPU minutes for 1.2 of its 60 us, and failed with steps over 1 ns; the slow_cold run lost its initial condition. The 29 whole-circuit runs cannot run in CI, so they stop at a two-minute limit
+     - conv at tt took 4.7 CPU minutes for 1.2 of its 60 us, and failed with steps over 1 ns; the slow_cold run lost its initial condition. The 29 whole-circuit runs cannot run in CI, so they stop at a two-minute limit. The whole signoff run then took 20 minutes on 8 cores and 154 CPU minutes
    * - R11
      - What vdd feeds was unclear
      - minor

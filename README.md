@@ -52,7 +52,7 @@ cells/weald.spice is the top level. `make` synthesises the controller with Yosys
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, made by `signoff sim signoff/weald.toml BENCH --corner CORNER` on the committed netlists (the run is named by its bench and corner). Rows of the specification are judged by `signoff run signoff/weald.toml`. The last line of that command is the verdict, and only SIGNOFF PASS is signed off. This first cut ends SIGNOFF OPEN.
+Every figure below is from the schematic with estimated wire loads. The rows of the specification are judged by `signoff run signoff/weald.toml`, whose last line is the verdict: only SIGNOFF PASS is signed off. The figures of the first table come from that run, made by `bash .ci/run` on a fresh clone of this work, which ended SIGNOFF OPEN (5 of 24 rows met, every other on the pending list) in 20 minutes on 8 cores and 154 CPU minutes. The Run column names the bench and the corners whose runs gave them; the same figures came from `signoff sim signoff/weald.toml BENCH --corner CORNER` while the blocks were designed.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -66,7 +66,7 @@ Every figure below is from the schematic with estimated wire loads, made by `sig
 | output mean, ripple, efficiency, no-load power, handoff, chain_from_dead | as locked | not measured: the whole-circuit runs time out | conv, noload, handoff, chain |
 | model and controller rows | as locked | not built | |
 
-Block testbenches with no locked row, at tt unless named:
+Block testbenches with no locked row, from `signoff sim signoff/weald.toml BENCH --corner tt` unless another corner is named:
 
 | Block | Figure | Run |
 |---|---|---|
