@@ -27,8 +27,8 @@ cload8 stop 0 20f
 .control
 set num_threads=1
 run
-let unitsa = v(ena0) + v(ena1) + 2*v(ena2) + 4*v(ena3)
-let unitsb = v(enb0) + v(enb1) + 2*v(enb2) + 4*v(enb3)
+let unitsa = (v(ena0) + v(ena1) + 2*v(ena2) + 4*v(ena3))/v(vdd)
+let unitsb = (v(enb0) + v(enb1) + 2*v(enb2) + 4*v(enb3))/v(vdd)
 meas tran units_b1 find unitsb at=240n
 meas tran units_a1 find unitsa at=490n
 meas tran units_b2 find unitsb at=740n

@@ -27,27 +27,27 @@ module weald_ctrl (
 
   assign fire = dec | first;
 
-  // one inverter for every flop, in place of one each
+  // registers take the falling edge of the strobe
   logic strobe_done;
   assign strobe_done = ~cc;
 
   // gear law
   always_comb begin
     gear_next = gear;
-    if (first)
-      gear_next = gear;
-    else if (range != range_held)
-      gear_next = range ? GearReload3 : GearReload2;
-    else if (fire && fired && gear != 3'd7)
-      gear_next = gear + 3'd1;
-    else if (!fire && !fired && gear != 3'd0)
-      gear_next = gear - 3'd1;
+    if (!first) begin
+      if (range != range_held)
+        gear_next = range ? GearReload3 : GearReload2;
+      else if (fire && fired && gear != 3'd7)
+        gear_next = gear + 3'd1;
+      else if (!fire && !fired && gear != 3'd0)
+        gear_next = gear - 3'd1;
+    end
   end
 
   // groups of 1, 1, 2 and 4 units
   assign groups = fire ? {gear_next, 1'b1} : 4'b0000;
 
-  // decisions land on the falling edge of the strobe
+  // decisions
   always_ff @(posedge strobe_done or negedge pgood) begin
     if (!pgood) begin
       gear       <= GearReset;
