@@ -12,7 +12,7 @@ export TERM ?= xterm
 
 all: ctrl
 
-ctrl: build/weald_ctrl.spice
+ctrl: build/weald_ctrl.spice build/weald_ctrl.vvp
 
 # python packages of the meter and its tests
 setup:
@@ -24,6 +24,11 @@ build/weald_ctrl.json: rtl/weald_ctrl.sv scripts/synth_ctrl.tcl
 
 build/weald_ctrl.spice: build/weald_ctrl.json scripts/ctrl_spice.py
 	$(PYTHON) scripts/ctrl_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+# the RTL for co-simulation in the whole-circuit benches
+build/weald_ctrl.vvp: rtl/weald_ctrl.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $<
 
 # the tests: the meter's own, then the whole sign-off
 test: pytest signoff

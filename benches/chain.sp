@@ -1,5 +1,6 @@
 weald chain, start from a dead output to regulation under load
 .include ../cells/weald.spice
+.include ctrl_cosim.spice
 .param vin=0.35 ratio=3 load_ua=20
 
 * photovoltaic cell, light from 0 V
@@ -8,14 +9,14 @@ rcell cell vin_cell 10
 ccell vin_cell 0 1n
 vmeter_in vin_cell vin 0
 
-* radio: CLK from 5 us after PGOOD, RUN about 25 us after PGOOD
+* radio: CLK from 5 us after PGOOD, RUN about 10 us after PGOOD
 vclk clk_free 0 pulse(0 {vdd} 0 2n 2n 248n 500n)
 rboot pgood boot 1meg
 cboot boot 0 7.5p
 bclk clk_src 0 v=v(clk_free)*0.5*(1+tanh((v(boot)-0.35)/0.002))
 rclk clk_src clk 1k
 rrunboot pgood runboot 1meg
-crunboot runboot 0 37.5p
+crunboot runboot 0 15p
 brun run_src 0 v={vdd}*0.5*(1+tanh((v(runboot)-0.35)/0.002))
 rrun run_src run 1k
 vref vref_src 0 0.5
@@ -24,27 +25,31 @@ rref vref_src vref 10k
 rstrap_hi vout range {ratio > 2.5 ? 1 : 1e12}
 rstrap_lo range 0 {ratio > 2.5 ? 1e12 : 1}
 
-xdut vin vout 0 clk run range vref pgood weald
+xdut vin vout 0 clk run range vref pgood cc ck dec ov ena0 ena1 ena2 ena3 enb0 enb1 enb2 enb3 r3a r3b stop weald_core
+xctrl vout 0 cc ck dec pgood run range ov ena0 ena1 ena2 ena3 enb0 enb1 enb2 enb3 r3a r3b stop weald_ctrl_cosim
 
 * load: held off until PGOOD, 1 uA until RUN, then the full load
 vmeter_out vout vout_load 0
 cout vout_load 0 200p
 bload vout_load 0 i=0.5*(1+tanh((v(pgood)-0.35)/0.01))*(1u + ({load_ua}-1)*1u*v(run)/{vdd})
 
-.tran 1n 400u
+.include strobe_steps.spice
+
+.tran 10n 140u
 .control
 set num_threads=1
-save v(vout) v(pgood) v(run) v(clk)
+save v(vout) v(pgood) v(run) v(clk) v(stop)
 run
 meas tran t_pgood when v(pgood)=0.35 rise=1
 meas tran t_run when v(run)=0.35 rise=1
-let t_from = t_run + 10u
-let t_to = t_run + 60u
+let t_from = t_run + 5u
+let t_to = t_run + 55u
 meas tran vout_mean avg v(vout) from=$&t_from to=$&t_to
 meas tran ripple_v pp v(vout) from=$&t_from to=$&t_to
 let ripple_mv = ripple_v*1e3
 meas tran vout_min min v(vout) from=$&t_pgood to=$&t_to
 meas tran vout_peak max v(vout)
+meas tran pgood_min min v(pgood) from=$&t_pgood to=$&t_to
 let t_pgood_us = t_pgood*1e6
 let t_run_us = t_run*1e6
 print t_pgood_us t_run_us ripple_mv

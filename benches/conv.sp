@@ -1,7 +1,8 @@
 weald conv, whole circuit in regulation with RUN high
 .include ../cells/weald.spice
+.include ctrl_cosim.spice
 .param vin=0.35 ratio=3 load_ua=20
-.param vstart={0.75-0.03}
+.param vstart=0.75
 * run_level=0 holds RUN low, so cold start stays armed
 .param run_level=1
 
@@ -23,16 +24,24 @@ rref vref_src vref 10k
 rstrap_hi vout range {ratio > 2.5 ? 1 : 1e12}
 rstrap_lo range 0 {ratio > 2.5 ? 1e12 : 1}
 
-xdut vin vout 0 clk run range vref pgood weald
+xdut vin vout 0 clk run range vref pgood cc ck dec ov ena0 ena1 ena2 ena3 enb0 enb1 enb2 enb3 r3a r3b stop weald_core
+xctrl vout 0 cc ck dec pgood run range ov ena0 ena1 ena2 ena3 enb0 enb1 enb2 enb3 r3a r3b stop weald_ctrl_cosim
 
 * load
 vmeter_out vout vout_load 0
 cout vout_load 0 500p
 iload vout_load 0 {load_ua*1u}
-cpgood pgood 0 50f
 
-.ic v(vout)={vstart} v(pgood)={vstart}
-.tran 1n 60.4u
+* The operating point is taken with VOUT held at its start by a source that opens after
+* two clock periods, so the run starts from the rail and the resting flying capacitors.
+vpre pre 0 {vstart}
+vpre_open pre_ctl 0 pwl(0 1 1u 1 1.01u 0)
+spre pre vout_load pre_ctl 0 precharge
+.model precharge sw vt=0.5 vh=0.1 ron=10 roff=1e12
+
+.include strobe_steps.spice
+
+.tran 10n 54.2u
 .control
 set num_threads=1
 save v(clk) v(vin) i(vmeter_in) v(vout) i(vmeter_out) v(pgood) i(vclk) i(vrun) i(vref) v(clk_src) v(run_src)
@@ -45,10 +54,11 @@ wrdata conv.dat v(clk) v(vin) i(vmeter_in) v(vout) i(vmeter_out)
 let p_clk = -v(clk_src)*i(vclk)
 let p_run = -v(run_src)*i(vrun)
 let p_vref = -0.5*i(vref)
-meas tran e_clk integ p_clk from=10u to=60u
-meas tran e_run integ p_run from=10u to=60u
-meas tran e_vref integ p_vref from=10u to=60u
-meas tran vout_min min v(vout) from=10u to=60u
+meas tran e_clk integ p_clk from=4u to=54u
+meas tran e_run integ p_run from=4u to=54u
+meas tran e_vref integ p_vref from=4u to=54u
+meas tran vout_min min v(vout) from=4u to=54u
+meas tran vout_max max v(vout) from=4u to=54u
 let e_clk_pj = e_clk*1e12
 let e_run_pj = e_run*1e12
 let e_vref_pj = e_vref*1e12

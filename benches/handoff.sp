@@ -1,7 +1,9 @@
 weald handoff, cold start hands the rail to the main stage
 .include ../cells/weald.spice
+.include ctrl_cosim.spice
 .param vin=0.35 ratio=3 load_ua=20
-.param vstart=0.63
+* under the rising power-good trip at every corner (0.686 V at slow_cold, 0.715 V at tt and fast_hot)
+.param vstart=0.68
 * radio_boot=1 powers the radio from PGOOD: VREF about 2 us and CLK about 5 us after it
 .param radio_boot=0
 
@@ -12,13 +14,13 @@ ccell vin_cell 0 1n
 vmeter_in vin_cell vin 0
 
 * radio
-* load released by PGOOD, RUN about 20 us after PGOOD
+* load released by PGOOD, RUN about 5 us after PGOOD
 rrefboot pgood refboot 1meg
 crefboot refboot 0 3p
 rclkboot pgood clkboot 1meg
 cclkboot clkboot 0 7.5p
 rrunboot pgood runboot 1meg
-crunboot runboot 0 30p
+crunboot runboot 0 7.5p
 vclk clk_free 0 pulse(0 {vdd} 0 2n 2n 248n 500n)
 bclk clk_src 0 v=v(clk_free)*({radio_boot} > 0.5 ? 0.5*(1+tanh((v(clkboot)-0.35)/0.002)) : 1)
 rclk clk_src clk 1k
@@ -31,30 +33,41 @@ rref vref_src vref 10k
 rstrap_hi vout range {ratio > 2.5 ? 1 : 1e12}
 rstrap_lo range 0 {ratio > 2.5 ? 1e12 : 1}
 
-xdut vin vout 0 clk run range vref pgood weald
+xdut vin vout 0 clk run range vref pgood cc ck dec ov ena0 ena1 ena2 ena3 enb0 enb1 enb2 enb3 r3a r3b stop weald_core
+xctrl vout 0 cc ck dec pgood run range ov ena0 ena1 ena2 ena3 enb0 enb1 enb2 enb3 r3a r3b stop weald_ctrl_cosim
 
 * load, 200 pF for cold start
 vmeter_out vout vout_load 0
 cout vout_load 0 200p
 bload vout_load 0 i={load_ua*1u}*0.5*(1+tanh((v(pgood)-0.35)/0.01))
 
-.ic v(vout)={vstart} v(pgood)=0
-.tran 1n 120u
+* VOUT starts under the trip, held by a source that opens after 0.2 us
+vpre pre 0 {vstart}
+vpre_open pre_ctl 0 pwl(0 1 0.2u 1 0.21u 0)
+spre pre vout_load pre_ctl 0 precharge
+.model precharge sw vt=0.5 vh=0.1 ron=10 roff=1e12
+
+.include strobe_steps.spice
+
+.tran 10n 70u
 .control
 set num_threads=1
-save v(vout) v(pgood) v(run) v(clk) v(vref)
+save v(vout) v(pgood) v(run) v(clk) v(vref) v(stop)
 run
 meas tran t_pgood when v(pgood)=0.35 rise=1
 meas tran t_run when v(run)=0.35 rise=1
-let t_from = t_run + 10u
-let t_to = t_run + 60u
+let t_from = t_run + 5u
+let t_to = t_run + 55u
 meas tran vout_mean avg v(vout) from=$&t_from to=$&t_to
 meas tran ripple_v pp v(vout) from=$&t_from to=$&t_to
 meas tran vout_min min v(vout) from=$&t_pgood to=$&t_to
+meas tran vout_peak max v(vout) from=$&t_pgood to=$&t_to
 meas tran pgood_min min v(pgood) from=$&t_pgood to=$&t_to
+meas tran t_stop when v(stop)=0.35 rise=1
 let t_pgood_us = t_pgood*1e6
 let t_run_us = t_run*1e6
+let t_stop_us = t_stop*1e6
 let ripple_mv = ripple_v*1e3
-print t_pgood_us t_run_us ripple_mv
+print t_pgood_us t_run_us t_stop_us ripple_mv
 .endc
 .end

@@ -19,20 +19,33 @@ rref vref_src vref 10k
 rstrap_hi vout range {ratio > 2.5 ? 1 : 1e12}
 rstrap_lo range 0 {ratio > 2.5 ? 1e12 : 1}
 
+* controller on transistors
 xdut vin vout 0 clk run range vref pgood weald
 
 cout vout 0 500p
-cpgood pgood 0 50f
 
-.ic v(vout)=0.75 v(pgood)=0.75
-.tran 1n 60u
+* VOUT starts under the falling power-good trip, so that the operating point resets the
+* controller's flops, and is lifted to just under the rising trip by a source that opens
+* at 0.5 us, after which the pump carries it through the trip
+vpre pre 0 pwl(0 0.55 0.1u 0.55 0.4u 0.70)
+vpre_open pre_ctl 0 pwl(0 1 0.5u 1 0.51u 0)
+spre pre vout pre_ctl 0 precharge
+.model precharge sw vt=0.5 vh=0.1 ron=10 roff=1e12
+
+* KLU fails the operating point of the standard cells and then crawls, and a charge
+* tolerance of 1e-12 stops them at a clock edge, so this deck keeps the defaults
+.options sparse chgtol=1e-14
+
+.include strobe_steps.spice
+
+.tran 10n 60u
 .control
 set num_threads=1
-save v(vin) i(vmeter_in) v(vout) v(xdut.ta0) v(xdut.tb0)
+save v(vin) i(vmeter_in) v(vout) v(xdut.xcore.ta0) v(xdut.xcore.tb0)
 run
 
 * a window of whole pulse groups: from the fifth firing to the twenty-fifth
-let fired = v(xdut.ta0) + v(xdut.tb0)
+let fired = v(xdut.xcore.ta0) + v(xdut.xcore.tb0)
 meas tran t_first when fired=0.35 rise=5
 meas tran t_last when fired=0.35 rise=25
 let p_in = v(vin)*i(vmeter_in)

@@ -1,8 +1,8 @@
 weald_pgood trips, static current and ov delay
 
-* rail: up at 2.4 mV/us with holds at 0.60, 0.75 and 1.2 V, down at the same rate,
+* rail: up at about 2.4 mV/us with holds at 0.60 V, the corner's rail and 1.2 V, down at the same rate,
 * then a rise at 0.6 V/us as in a dark start
-vsrc src 0 pwl(0 0 250u 0.6 270u 0.6 332.5u 0.75 352.5u 0.75 540u 1.2 560u 1.2 1060u 0 1080u 0 1082u 1.2 1090u 1.2)
+vsrc src 0 pwl(0 0 250u 0.6 270u 0.6 332.5u {vdd} 352.5u {vdd} 540u 1.2 560u 1.2 1060u 0 1080u 0 1082u 1.2 1090u 1.2)
 rsrc src vout 1k
 
 xdut vout 0 pgood ov weald_pgood

@@ -1,5 +1,6 @@
 weald range toggle, RANGE changed in regulation at 0.40 V and 20 uA
 .include ../cells/weald.spice
+.include ctrl_cosim.spice
 .param vin=0.40 load_ua=20
 
 * photovoltaic cell
@@ -20,15 +21,22 @@ rref vref_src vref 10k
 vrange range_src 0 pwl(0 0 20.1u 0 20.102u {vdd} 40.1u {vdd} 40.102u 0)
 rrange range_src range 1k
 
-xdut vin vout 0 clk run range vref pgood weald
+xdut vin vout 0 clk run range vref pgood cc ck dec ov ena0 ena1 ena2 ena3 enb0 enb1 enb2 enb3 r3a r3b stop weald_core
+xctrl vout 0 cc ck dec pgood run range ov ena0 ena1 ena2 ena3 enb0 enb1 enb2 enb3 r3a r3b stop weald_ctrl_cosim
 
 vmeter_out vout vout_load 0
 cout vout_load 0 500p
 iload vout_load 0 {load_ua*1u}
-cpgood pgood 0 50f
 
-.ic v(vout)=0.75 v(pgood)=0.75
-.tran 1n 60u
+* VOUT starts at the rail, held by a source that opens after two clock periods
+vpre pre 0 0.75
+vpre_open pre_ctl 0 pwl(0 1 1u 1 1.01u 0)
+spre pre vout_load pre_ctl 0 precharge
+.model precharge sw vt=0.5 vh=0.1 ron=10 roff=1e12
+
+.include strobe_steps.spice
+
+.tran 10n 60u
 .control
 set num_threads=1
 save v(vout) v(range)

@@ -7,7 +7,7 @@ vin1 vs1 0 {vin}
 rin1 vs1 vin1 10
 cin1 vin1 0 1n
 vo1 vo1 0 0.70
-vt1 ts1 0 pulse(0 0.70 100n 2n 2n 233n 500n)
+vt1 ts1 0 pulse(0 0.70 30n 2n 2n 218n 500n)
 rt1 ts1 t1 1k
 vr1 rs1 0 {ratio > 2.5 ? 0.70 : 0}
 rr1 rs1 r31 1k
@@ -17,7 +17,7 @@ vin2 vs2 0 {vin}
 rin2 vs2 vin2 10
 cin2 vin2 0 1n
 vo2 vo2 0 0.75
-vt2 ts2 0 pulse(0 0.75 100n 2n 2n 233n 500n)
+vt2 ts2 0 pulse(0 0.75 30n 2n 2n 218n 500n)
 rt2 ts2 t2 1k
 vr2 rs2 0 {ratio > 2.5 ? 0.75 : 0}
 rr2 rs2 r32 1k
@@ -27,31 +27,31 @@ vin3 vs3 0 {vin}
 rin3 vs3 vin3 10
 cin3 vin3 0 1n
 vo3 vo3 0 0.80
-vt3 ts3 0 pulse(0 0.80 100n 2n 2n 233n 500n)
+vt3 ts3 0 pulse(0 0.80 30n 2n 2n 218n 500n)
 rt3 ts3 t3 1k
 vr3 rs3 0 {ratio > 2.5 ? 0.80 : 0}
 rr3 rs3 r33 1k
 xu3 vin3 vo3 0 t3 r33 weald_slice
 
-* group line load of seven more units and the wire
-ct1 t1 0 30f
-ct2 t2 0 30f
-ct3 t3 0 30f
+* group line load, seven more inputs of 3.5 fF and 20 fF of wire
+ct1 t1 0 45f
+ct2 t2 0 45f
+ct3 t3 0 45f
 
-.tran 0.5n 10.1u
+.tran 0.5n 10u
 
 .control
 set num_threads=1
-save i(vo1) i(vo2) i(vo3) i(vin2) vin2 t2 rat
-save xu2.at xu2.ab xu2.bt xu2.bb xu2.gr xu2.gx xu2.g2 xu2.g4 xu2.g5 xu2.g6 xu2.g7 xu2.g8 xu2.w7 xu2.w8 xu2.gxd
+save i(vo1) i(vo2) i(vo3) i(vin2) i(vt2) vin2 t2 rat
+save xu2.at xu2.ab xu2.bt xu2.bb xu2.gr xu2.gx xu2.g2 xu2.gxd xu2.g5 xu2.g6 xu2.g7 xu2.g8
 run
 
 * mean output current over the last eight periods
-meas tran iout1 avg i(vo1) from=6.1u to=10.1u
-meas tran iout2 avg i(vo2) from=6.1u to=10.1u
-meas tran iout3 avg i(vo3) from=6.1u to=10.1u
-meas tran iin2 avg i(vin2) from=6.1u to=10.1u
-meas tran vin_mean avg v(vin2) from=6.1u to=10.1u
+meas tran iout1 avg i(vo1) from=6u to=10u
+meas tran iout2 avg i(vo2) from=6u to=10u
+meas tran iout3 avg i(vo3) from=6u to=10u
+meas tran iin2 avg i(vin2) from=6u to=10u
+meas tran vin_mean avg v(vin2) from=6u to=10u
 let slope = (iout3 - iout1)/0.1
 let rout = -1/slope/16
 let rout_kohm = rout/1000
@@ -65,34 +65,37 @@ echo "q_unit_pc = $&q_unit_pc"
 echo "eff_unit_pct = $&eff_unit_pct"
 echo "i_unit_ua = $&i_unit_ua"
 
-* packet landed by 125 ns after the group line rises
-meas tran q125 integ i(vo2) from=9.6u to=9.725u
-meas tran q500 integ i(vo2) from=9.6u to=10.1u
-let settle_pct = 100*q125/q500
+* packet landed by the end of the group line pulse, and 125 ns after it rises
+* the whole period includes the driver charge drawn from vout while the unit rests
+meas tran q125 integ i(vo2) from=9.53u to=9.655u
+meas tran qhigh integ i(vo2) from=9.53u to=9.752u
+meas tran qperiod integ i(vo2) from=9.5u to=10u
+let settle_pct = 100*qhigh/qperiod
+let landed_125_pct = 100*q125/qperiod
 echo "settle_pct = $&settle_pct"
+echo "landed_125_pct = $&landed_125_pct"
 
 * gate drive, rest near its end and transfer near its end
-meas tran vr_in find v(vin2) at=10.05u
-meas tran vr_gr find v(xu2.gr) at=10.05u
-meas tran vr_g2 find v(xu2.g2) at=10.05u
-meas tran vr_g4 find v(xu2.g4) at=10.05u
-meas tran vx_ab find v(xu2.ab) at=9.8u
-meas tran vx_g5 find v(xu2.g5) at=9.8u
-meas tran vx_at find v(xu2.at) at=9.8u
-meas tran vx_g6 find v(xu2.g6) at=9.8u
-meas tran vx_g7 find v(xu2.g7) at=9.8u
-meas tran vx_g8 find v(xu2.g8) at=9.8u
+meas tran vr_in find v(vin2) at=9.99u
+meas tran vr_gr find v(xu2.gr) at=9.99u
+meas tran vr_g2 find v(xu2.g2) at=9.99u
+meas tran vx_in find v(vin2) at=9.74u
+meas tran vx_ab find v(xu2.ab) at=9.74u
+meas tran vx_g5 find v(xu2.g5) at=9.74u
+meas tran vx_at find v(xu2.at) at=9.74u
+meas tran vx_g6 find v(xu2.g6) at=9.74u
+meas tran vx_g7 find v(xu2.g7) at=9.74u
+meas tran vx_g8 find v(xu2.g8) at=9.74u
 let drive_s1 = vr_gr - vr_in
 let drive_s2 = vr_g2
-let drive_s4 = vr_g4
-let drive_s5 = vx_g5 - vx_ab
+let drive_s5 = vx_g5 - max(vx_ab, vx_in)
 let drive_s6 = vx_at - vx_g6
 let drive_s7 = 0.75 - vx_g7
 let drive_s8 = 0.75 - vx_g8
 let drive_min = min(drive_s1, min(drive_s2, drive_s5))
 let ratio_v = v(rat)[0]
 if ratio_v > 2.5
-  let drive_min = min(drive_min, min(drive_s4, min(drive_s6, drive_s7)))
+  let drive_min = min(drive_min, min(drive_s6, drive_s7))
 else
   let drive_min = min(drive_min, drive_s8)
 end
@@ -106,24 +109,66 @@ echo "drive_s8_v = $&drive_s8"
 echo "min_gate_drive_v = $&drive_min"
 echo "drive_over_2vin = $&drive_over_2vin"
 
-* device voltage, highest node against the lowest, and well forward bias
-let node_max = max(xu2.at, max(xu2.bt, max(xu2.bb, max(xu2.gr, max(xu2.gx, max(xu2.g5, max(xu2.g8, max(xu2.w7, xu2.w8))))))))
+* device voltage, highest node against the lowest, and junction forward bias
+* the s7 and s8 wells sit at vout
+let node_max = max(xu2.at, max(xu2.bt, max(xu2.bb, max(xu2.gr, max(xu2.gx, max(xu2.g5, xu2.g6))))))
 let node_min = min(xu2.ab, min(xu2.bb, min(xu2.gr, min(xu2.gx, min(xu2.g5, min(xu2.g6, xu2.g8))))))
-meas tran vhigh max node_max from=6.1u to=10.1u
-meas tran vlow min node_min from=6.1u to=10.1u
+meas tran vhigh max node_max from=6u to=10u
+meas tran vlow min node_min from=6u to=10u
 let vmax_dev_v = vhigh - min(vlow, 0)
 echo "vmax_dev_v = $&vmax_dev_v"
-let fwd = max(xu2.bt - xu2.w7, max(0.75 - xu2.w7, max(xu2.at - xu2.w8, max(0.75 - xu2.w8, max(xu2.bb - xu2.at, max(xu2.g5 - xu2.gx, max(-xu2.ab, -xu2.gr)))))))
-meas tran jfwd_max_v max fwd from=6.1u to=10.1u
+let fwd_out = max(xu2.bt - 0.75, xu2.at - 0.75)
+let fwd_in = max(xu2.bb - xu2.at, max(xu2.g6 - xu2.at, xu2.g5 - xu2.gx))
+let fwd_sub = max(-xu2.ab, max(-xu2.bb, max(-xu2.gr, max(-xu2.g5, -xu2.g6))))
+let fwd = max(fwd_out, max(fwd_in, fwd_sub))
+meas tran jfwd_max_v max fwd from=6u to=10u
+meas tran jfwd_out_v max fwd_out from=6u to=10u
 
-* break-before-make, rest off to transfer on and back
-meas tran t_roff when v(xu2.g2)=0.375 fall=last from=9.5u to=9.8u
-meas tran t_xon when v(xu2.gxd)=0.375 rise=last from=9.5u to=9.8u
-meas tran t_xoff when v(xu2.gxd)=0.375 fall=last from=9.8u to=10.1u
-meas tran t_ron when v(xu2.g2)=0.375 rise=last from=9.8u to=10.1u
-let bbm_ns = 1e9*min(t_xon - t_roff, t_ron - t_xoff)
-let delay_ns = 1e9*(t_xon - 9.6e-6)
+* break-before-make at the switch gates, each crossing the middle of its own swing
+* rest off is the later of g2 and gr, transfer on the earliest gate of the ratio, and back
+* gr swings about 0.65 V above vin
+let mid_r = vin_mean + 0.33
+let mid_5 = (vin_mean + 0.75)/2
+let mid_6 = vin_mean/2
+meas tran t_g2f when v(xu2.g2)=0.375 fall=last from=9.5u to=9.75u
+meas tran t_grf when v(xu2.gr)=$&mid_r fall=last from=9.5u to=9.75u
+meas tran t_g5r when v(xu2.g5)=$&mid_5 rise=last from=9.5u to=9.75u
+meas tran t_g5f when v(xu2.g5)=$&mid_5 fall=last from=9.74u to=10u
+meas tran t_g2r when v(xu2.g2)=0.375 rise=last from=9.74u to=10u
+meas tran t_grr when v(xu2.gr)=$&mid_r rise=last from=9.74u to=10u
+meas tran t_xr when v(xu2.gxd)=0.375 rise=last from=9.5u to=9.75u
+meas tran t_xf when v(xu2.gxd)=0.375 fall=last from=9.74u to=10u
+if ratio_v > 2.5
+  meas tran t_g6f when v(xu2.g6)=$&mid_6 fall=last from=9.5u to=9.75u
+  meas tran t_g7f when v(xu2.g7)=0.375 fall=last from=9.5u to=9.75u
+  meas tran t_g6r when v(xu2.g6)=$&mid_6 rise=last from=9.74u to=10u
+  meas tran t_g7r when v(xu2.g7)=0.375 rise=last from=9.74u to=10u
+  let t_xon = min(t_g5r, min(t_g6f, t_g7f))
+  let t_xoff = max(t_g5f, max(t_g6r, t_g7r))
+else
+  meas tran t_g8f when v(xu2.g8)=0.375 fall=last from=9.5u to=9.75u
+  meas tran t_g8r when v(xu2.g8)=0.375 rise=last from=9.74u to=10u
+  let t_xon = min(t_g5r, t_g8f)
+  let t_xoff = max(t_g5f, t_g8r)
+end
+let t_roff = max(t_g2f, t_grf)
+let t_ron = min(t_g2r, t_grr)
+let bbm_on_ns = 1e9*(t_xon - t_roff)
+let bbm_off_ns = 1e9*(t_ron - t_xoff)
+let bbm_ns = min(bbm_on_ns, bbm_off_ns)
+let bbm_drive_ns = 1e9*min(t_xr - t_g2f, t_g2r - t_xf)
+let delay_ns = 1e9*(t_xon - 9.53e-6)
 echo "bbm_ns = $&bbm_ns"
+echo "bbm_on_ns = $&bbm_on_ns"
+echo "bbm_off_ns = $&bbm_off_ns"
+echo "bbm_drive_ns = $&bbm_drive_ns"
 echo "t_to_transfer_ns = $&delay_ns"
+
+* group line input, charge of the rising edge less the load
+meas tran qt integ i(vt2) from=9.52u to=9.6u
+let t_cin_ff = 1e15*(-qt/0.75 - 45e-15)
+echo "t_cin_ff = $&t_cin_ff"
+let points = length(time)
+echo "time_points = $&points"
 .endc
 .end

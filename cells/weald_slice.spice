@@ -1,130 +1,95 @@
 * weald_slice
-.subckt weald_slice VIN VOUT VSS T R3
+.subckt weald_slice VIN VOUT VSS T R3 units=1
+* units scales every device, because a multiplier on the instance leaves the kit's
+* cap_cmim at one unit in a transient while the switches and drivers scale
 
 * flying capacitors
 * 91.2 um square gives 12.5 pF at typical
-xca at ab cap_cmim w=91.2u l=91.2u
-xcb bt bb cap_cmim w=91.2u l=91.2u
+xca at ab cap_cmim w=91.2u l=91.2u m={units}
+xcb bt bb cap_cmim w=91.2u l=91.2u m={units}
 
 * rest switches
-* boosted gate only reaches vout above vin, 2.5 kohm at ss still settles the rest
-xs1 at gr VIN VSS sg13_lv_nmos w=3.5u l=0.13u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u
-xs3 bt gr VIN VSS sg13_lv_nmos w=3.5u l=0.13u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u
-* source at vss, gate at vout
-xs2 ab g2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xs4 bb g4 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* narrow, since the rest phase has about 280 ns to settle
+* s2 and s4 share g2, so cb floats charged to vin during a 2:1 transfer
+xs1 at gr VIN VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u m={units}
+xs3 bt gr VIN VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u m={units}
+xs2 ab g2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u m={units}
+xs4 bb g2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u m={units}
 
 * transfer switches
-* bottom of ca onto vin, gate from the boosted transfer node, wide for settling at ss
-xs5 ab g5 VIN VSS sg13_lv_nmos w=10u l=0.13u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
-* 2 vin of drive at the start of transfer, falling as ca discharges
-xs6 bb g6 at at sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-* vout of drive, 0.2 kohm at ss
-xs7 VOUT g7 bt w7 sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xs8 VOUT g8 at w8 sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* s5 sees only vout of drive with body effect, so it is wide
+xs5 ab g5 VIN VSS sg13_lv_nmos w=10u l=0.13u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u m={units}
+* s6 drive falls with the top of ca as ca discharges
+xs6 bb g6 at at sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u m={units}
+* wells at vout, wide enough that the first rush of a transfer stays under 0.2 v of forward bias
+xs7 VOUT g7 bt VOUT sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u m={units}
+xs8 VOUT g8 at VOUT sg13_lv_pmos w=11u l=0.13u ng=1 ad=3.74p as=3.74p pd=22.68u ps=22.68u m={units}
 
-* well selectors for the output switches
-* the nodes cross vout every firing, so each well follows the higher side
-xw7a w7 VOUT bt w7 sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xw7b w7 bt VOUT w7 sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xw8a w8 VOUT at w8 sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xw8b w8 at VOUT w8 sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* group line
+* tb also pulls down the s5 gate
+xtbn tb T VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m={units}
+xtbp tb T VOUT VOUT sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m={units}
 
-* input buffers
-xtbn tb T VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xtbp tb T VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xtdn td tb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xtdp td tb VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xrbn r3b R3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xrbp r3b R3 VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-
-* break-before-make
-* rest = nor(td, xd), transfer = nor(tb, rd)
-xran1 rs td VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xran2 rs xd VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xrap1 rs td rap VOUT sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xrap2 rap xd VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xxan1 xs tb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xxan2 xs rd VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xxap1 xs tb xap VOUT sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xxap2 xap rd VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-
-* delay, two long-channel inverters on each side
-* sized for 5 ns of non-overlap at ff, 70 c
-xrd1n rsb rs VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xrd1p rsb rs VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xrd2n rd rsb VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xrd2p rd rsb VOUT VOUT sg13_lv_pmos w=0.15u l=3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xxd1n xsb xs VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xxd1p xsb xs VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xxd2n xd xsb VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xxd2p xd xsb VOUT VOUT sg13_lv_pmos w=0.15u l=3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-crd rd VSS 15f
-cxd xd VSS 15f
-
-* rest drivers
-* g2 drives s2 and the rest boost capacitor
-xg2n g2 rsb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xg2p g2 rsb VOUT VOUT sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-* s4 stays on in 2:1, so cb is parked across vin
-xn4n1 n4 rs VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xn4n2 n4 r3b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xn4p1 n4 rs n4p VOUT sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xn4p2 n4p r3b VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xg4n g4 n4 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xg4p g4 n4 VOUT VOUT sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-
-* transfer drivers
-xgxn gxd xsb VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-xgxp gxd xsb VOUT VOUT sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-* x3 = xs and r3, x2 = xs and not r3
-xx3n1 x3 xsb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xx3n2 x3 r3b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xx3p1 x3 xsb x3p VOUT sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-xx3p2 x3p r3b VOUT VOUT sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-xx2n1 x2 xsb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xx2n2 x2 R3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xx2p1 x2 xsb x2p VOUT sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-xx2p2 x2p R3 VOUT VOUT sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+* interlock, g2 = nor(t, g5) and gx drive = nor(tb, g2)
+* each side waits for the gate of the other, so no delay is needed
+* weak pull-ups, so each side turns on a few ns after the other is off
+xrn1 g2 T VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u m={units}
+xrn2 g2 g5 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m={units}
+xrp1 rp T VOUT VOUT sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m={units}
+xrp2 g2 g5 rp VOUT sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m={units}
+xxn1 gxd tb VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u m={units}
+xxn2 gxd g2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m={units}
+xxp1 xp tb VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m={units}
+xxp2 gxd g2 xp VOUT sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m={units}
 
 * boosted gate nodes, vin to vin plus vout
 * cross-coupled clamps hold the low node at vin, long channel for low leakage while t rests
-xcr gr g2 cap_cmim w=9.5u l=9.5u
-xcx gx gxd cap_cmim w=13u l=13u
-xkr gr gx VIN VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xkx gx gr VIN VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xcr gr g2 cap_cmim w=9.5u l=9.5u m={units}
+xcx gx gxd cap_cmim w=13u l=13u m={units}
+xkr gr gx VIN VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m={units}
+xkx gx gr VIN VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m={units}
 
-* s5 gate, 0 at rest and the boosted node in transfer
-* the pull-down must beat the fall of gx, or g5 forward biases the driver well
-xg5p g5 gr gx gx sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xg5n g5 xsb VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* s5 gate
+* rises only once gr is low, and tb pulls it down ahead of the fall of gx
+* the narrow pull-up softens the first rush into vout through s8
+xg5p g5 gr gx gx sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m={units}
+xg5n g5 tb VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m={units}
 
-* s6 gate, runs from ca top so s6 stays off while at is high
-xg6p g6 x3 at at sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xg6n g6 x3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* output gates, nand of the s5 gate and the ratio
+* they follow g5, so s6 to s8 turn on after s5 and turn off as soon as g5 falls
+* g7 and g8 share the pull-down, and g6 pulls down through g7
+xr3n r3b R3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m={units}
+xr3p r3b R3 VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m={units}
+* shared pull-down sized for the s7 and s8 gates
+xon xn g5 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m={units}
 
-* s7 gate
-xg7p g7 x3 VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xg7n g7 x3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* s6 gate runs from the top of ca, so s6 stays off while at is above vout in 2:1
+* a branch to xn would leak from vout into at while the unit rests
+xg6n g6 gxd g7 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m={units}
+xg6p1 g6 g5 at at sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u m={units}
+xg6p2 g6 R3 at at sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m={units}
+* holds g6 at vin while t rests, since the pmos above is subthreshold at 0.30 v and bb couples g6 below ground
+xg6r g6 tb at VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m={units}
 
-* s8 gate
-* vout is high enough to hold s8 off, since at stays within 0.1 v of vout in a 3:1 transfer
-xg8p g8 x2 VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xg8n g8 x2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xg7n g7 R3 xn VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m={units}
+xg7p1 g7 g5 VOUT VOUT sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u m={units}
+xg7p2 g7 R3 VOUT VOUT sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m={units}
+
+xg8n g8 r3b xn VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m={units}
+xg8p1 g8 g5 VOUT VOUT sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u m={units}
+xg8p2 g8 r3b VOUT VOUT sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m={units}
 
 * bottom plates, about 2% of the mim to substrate
-cab ab VSS 200f
-cbb bb VSS 200f
+cab ab VSS 200f m={units}
+cbb bb VSS 200f m={units}
 
 * wiring
-cat at VSS 20f
-cbt bt VSS 20f
-cgr gr VSS 3f
-cgx gx VSS 3f
-cg5 g5 VSS 3f
-cg6 g6 VSS 2f
-cg7 g7 VSS 2f
-cg8 g8 VSS 2f
-cw7 w7 VSS 3f
-cw8 w8 VSS 3f
+cat at VSS 20f m={units}
+cbt bt VSS 20f m={units}
+cgr gr VSS 3f m={units}
+cgx gx VSS 3f m={units}
+cg5 g5 VSS 3f m={units}
+cg6 g6 VSS 2f m={units}
+cg7 g7 VSS 2f m={units}
+cg8 g8 VSS 2f m={units}
 .ends weald_slice

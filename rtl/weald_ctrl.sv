@@ -1,3 +1,5 @@
+`timescale 1ns / 1ps
+
 module weald_ctrl (
     input  logic       cc,
     input  logic       ck,
@@ -24,12 +26,9 @@ module weald_ctrl (
   logic       range_held;
   logic       fire;
   logic [3:0] groups;
+  logic       r3a_held, r3b_held;
 
   assign fire = dec | first;
-
-  // registers take the falling edge of the strobe
-  logic strobe_done;
-  assign strobe_done = ~cc;
 
   // gear law
   always_comb begin
@@ -47,60 +46,45 @@ module weald_ctrl (
   // groups of 1, 1, 2 and 4 units
   assign groups = fire ? {gear_next, 1'b1} : 4'b0000;
 
-  // decisions
+  // Every register takes the end of the strobe, when DEC has resolved. The bank that
+  // starts at this CLK edge gets the decision, and the other bank, whose lines the clock
+  // generator has already dropped with the edge, is cleared so that it can't fire on a
+  // stale enable at its next edge. A bank's ratio is updated only while it rests.
+  logic strobe_done;
+  assign strobe_done = ~cc;
+
   always_ff @(posedge strobe_done or negedge pgood) begin
     if (!pgood) begin
       gear       <= GearReset;
       first      <= 1'b1;
       fired      <= 1'b1;
       range_held <= 1'b0;
+      ena        <= 4'b0000;
+      enb        <= 4'b0000;
+      r3a_held   <= 1'b0;
+      r3b_held   <= 1'b0;
     end else begin
       gear       <= gear_next;
       first      <= 1'b0;
       fired      <= fire;
       range_held <= range;
+      if (ck || first) r3b_held <= range;
+      if (!ck || first) r3a_held <= range;
+      if (ck) begin
+        ena <= groups;
+        enb <= 4'b0000;
+      end else begin
+        enb <= groups;
+        ena <= 4'b0000;
+      end
     end
   end
 
-  // bank clocks
-  // Each bank's registers see only the strobes of the half-period in which that bank
-  // is loaded. The enable is latched while the strobe is high, so a run-clock edge
-  // while the strobe is low can't make a clock edge.
-  logic load_a, load_b;
-  logic clock_a, clock_b;
+  // the strap is valid before PGOOD, so the first packet takes it directly
+  assign r3a = first ? range : r3a_held;
+  assign r3b = first ? range : r3b_held;
 
-  always_latch begin
-    if (!strobe_done) begin
-      load_a = ~ck;
-      load_b = ck;
-    end
-  end
-
-  assign clock_a = strobe_done & load_a;
-  assign clock_b = strobe_done & load_b;
-
-  // bank A is loaded while bank B transfers, and the other way round
-  always_ff @(posedge clock_a or negedge pgood) begin
-    if (!pgood) begin
-      ena <= 4'b0000;
-      r3a <= 1'b0;
-    end else begin
-      ena <= groups;
-      r3a <= range;
-    end
-  end
-
-  always_ff @(posedge clock_b or negedge pgood) begin
-    if (!pgood) begin
-      enb <= 4'b0000;
-      r3b <= 1'b0;
-    end else begin
-      enb <= groups;
-      r3b <= range;
-    end
-  end
-
-  // the ring runs until RUN, and before RUN only while the loop asks for charge
-  assign stop = (pgood & (run | ~fired)) | ov;
+  // cold start runs until the first decision after PGOOD, and again whenever PGOOD falls
+  assign stop = (pgood & (run | ~first)) | ov;
 
 endmodule

@@ -1,0 +1,50 @@
+* weald_ctrl_cosim
+* The controller's RTL runs in Icarus and each of its outputs drives the analog side through a
+* kit buffer on VOUT, so every block still sees a transistor driver and a real edge. The core
+* draws no supply current here.
+.subckt weald_ctrl_cosim VDD VSS CC CK DEC PGOOD RUN RANGE OV ENA0 ENA1 ENA2 ENA3 ENB0 ENB1 ENB2 ENB3 R3A R3B STOP
+
+* inputs at half the rail
+aread [CC CK DEC PGOOD RUN RANGE OV] [cc_d ck_d dec_d pgood_raw ru_d range_d ov_d] ctrl_read
+.model ctrl_read adc_bridge in_low=0.35 in_high=0.35 rise_delay=1n fall_delay=1n
+
+* A power-on pulse resets the model at the start of the run, as PGOOD rising from cold would,
+* because a run that starts with PGOOD already high would leave the model's registers unknown.
+vpower_on power_on VSS pwl(0 0 5n 0 6n 1)
+apower_on [power_on] [power_on_d] ctrl_read_on
+.model ctrl_read_on adc_bridge in_low=0.5 in_high=0.5 rise_delay=1n fall_delay=1n
+apg [pgood_raw power_on_d] pgood_d ctrl_and
+.model ctrl_and d_and rise_delay=1n fall_delay=1n
+
+* controller
+artl [cc_d ck_d dec_d pgood_d ru_d range_d ov_d]
++ [ena3_d ena2_d ena1_d ena0_d enb3_d enb2_d enb1_d enb0_d r3a_d r3b_d stop_d] ctrl_rtl
+.model ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/weald_ctrl.vvp"]
+
+* outputs through kit buffers
+* An output the model has not set yet is driven low, as after reset, so that the operating
+* point holds every unit at rest with no flying node left floating.
+adrive [ena0_d ena1_d ena2_d ena3_d enb0_d enb1_d enb2_d enb3_d r3a_d r3b_d stop_d]
++ [ena0_a ena1_a ena2_a ena3_a enb0_a enb1_a enb2_a enb3_a r3a_a r3b_a stop_a] ctrl_drive
+.model ctrl_drive dac_bridge out_low=0 out_high=0.75 out_undef=0 t_rise=2n t_fall=2n
+xbena0 ENA0 ena0_a VDD VSS sg13g2_buf_1
+xbena1 ENA1 ena1_a VDD VSS sg13g2_buf_1
+xbena2 ENA2 ena2_a VDD VSS sg13g2_buf_1
+xbena3 ENA3 ena3_a VDD VSS sg13g2_buf_1
+xbenb0 ENB0 enb0_a VDD VSS sg13g2_buf_1
+xbenb1 ENB1 enb1_a VDD VSS sg13g2_buf_1
+xbenb2 ENB2 enb2_a VDD VSS sg13g2_buf_1
+xbenb3 ENB3 enb3_a VDD VSS sg13g2_buf_1
+xbr3a R3A r3a_a VDD VSS sg13g2_buf_1
+xbr3b R3B r3b_a VDD VSS sg13g2_buf_1
+xbstop STOP stop_a VDD VSS sg13g2_buf_1
+
+* input load of the standard cells that the model replaces
+ccc CC VSS 6f
+cck CK VSS 8f
+cdec DEC VSS 6f
+cpgood PGOOD VSS 20f
+crun RUN VSS 3f
+crange RANGE VSS 6f
+cov OV VSS 3f
+.ends weald_ctrl_cosim
