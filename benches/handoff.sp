@@ -41,9 +41,11 @@ vmeter_out vout vout_load 0
 cout vout_load 0 200p
 bload vout_load 0 i={load_ua*1u}*0.5*(1+tanh((v(pgood)-0.35)/0.01))
 
-* VOUT starts under the trip, held by a source that opens after 0.2 us
-vpre pre 0 {vstart}
-vpre_open pre_ctl 0 pwl(0 1 0.2u 1 0.21u 0)
+* The operating point is taken at 0.30 V, under every trip, because at the start level the
+* power-good and OV stages have two solutions and the operating point can pick OV high. The
+* source then lifts VOUT to its start and opens at 0.3 us.
+vpre pre 0 pwl(0 0.30 0.05u 0.30 0.25u {vstart})
+vpre_open pre_ctl 0 pwl(0 1 0.3u 1 0.31u 0)
 spre pre vout_load pre_ctl 0 precharge
 .model precharge sw vt=0.5 vh=0.1 ron=10 roff=1e12
 

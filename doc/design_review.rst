@@ -3,10 +3,14 @@ Design review
 
 The plan was reviewed before design work by reading and arithmetic only. Eleven findings
 (R1 to R11) were fixed in the architecture before any circuit was drawn, and four further
-cases (C1 to C4) came from a second reading of the plan. The table keeps each failing case,
-its severity, the fix taken and the run that covers it. A result is given only where that
-run was made at the typical corner in this work; every other entry says what is still to
-run. Figures are from the schematic with estimated wire loads.
+cases (C1 to C4) came from a second reading of the plan. The first-cut circuit was then
+reviewed in turn, and its findings W1, W4, W5 and W7, which block every whole-circuit run,
+are repaired here; W2, W3, W6 and W8 to W13 belong to the corner work and are not in this
+table yet. The table keeps each failing case, its severity, the fix taken and the run that
+covers it. A result is given only where that run was made; every other entry says what is
+still to run. Figures are from the schematic with estimated wire loads. Whole-circuit
+figures come from `signoff sim signoff/weald.toml BENCH --corner tt` runs of the committed
+decks, one ngspice thread each.
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +96,23 @@ run. Figures are from the schematic with estimated wire loads.
      - serious
      - ring_khz and iout_ua come from a counted number of full-swing PHI periods, so a dead ring fails the measure; eff_error_pp is to be the absolute difference
      - pump at every corner and 30 samples: every run finds its periods. The model is not built
+   * - W1
+     - No whole-circuit row can be measured: about 175 CPU s per simulated microsecond, and every step above 2 ns fails at the strobe timers
+     - fatal
+     - Controller co-simulated from its RTL (Icarus through d_cosim, each output through a kit buffer on VOUT) in every whole-circuit testbench but noload; KLU and chgtol 1e-12; edge strobe from a delay line with no RC timer; slice cut from 62 to 35 transistors with no delay chain; slice groups scaled by a units parameter, because an instance multiplier left the kit's MIM capacitors at one unit; bridges with 1 ns input delays and 2 ns output ramps, and breakpoints every 3 ns for 45 ns after each CLK edge, which stopped the "timestep too small" failures at the strobe
+     - conv at tt, 3:1, 0.32 V, 20 uA, 4 us window: about 17 CPU s per simulated microsecond on a loaded machine (8 runs sharing 8 cores); fast_hot 16.7 s per us on a 6 us window. All eight conv points, chain and handoff at tt finish except as noted in the rows below
+   * - W4
+     - FB sits at VOUT while PGOOD is low and takes about 5 us to reach two thirds of VOUT, so the first decisions after PGOOD are skips
+     - fatal
+     - Divider enabled by a PMOS at the top of the string, with the top compensation capacitor below the switch, so FB steps to two thirds of VOUT by charge sharing
+     - fbdiv with EN rising at VOUT = 0.715 V: FB within 0.22, 1.60 and 1.65 mV of two thirds of VOUT 100 ns after the edge at tt, slow_cold and fast_hot
+   * - W5
+     - Strobe timers fire 243 ns after the edge at slow_cold and the bank choice is taken inside the strobe
+     - fatal
+     - CC from the CLK edge and a delay line of long-channel inverters; the controller takes the decision and the bank on the falling edge of CC, sets the enables of the bank that starts at that edge and clears the other bank's, and the clock generator gates each group line with its phase, so lines rise only after the strobe
+     - clkgen: CC falls 25.5, 37.7 and 21.1 ns after the edge at tt, slow_cold and fast_hot, no group line rises before CC falls, 22.9 ns or more between the banks. cmp with the strobe from weald_clkgen: DEC settled 10.5, 9.5 and 12.4 ns before CC falls at 1 mV, decision 22.7 ns after CC rises at slow_cold
+   * - W7
+     - The slow_cold conv start lost its initial condition through a failed operating point
+     - serious
+     - VOUT held at its start by a source that a bench switch disconnects after two periods; unknown controller outputs driven low in the operating point
+     - conv at tt starts from its operating point with the precharge held. At slow_cold the operating point still fails (singular matrix at a slice's bottom plate or the ring's PHIB node) and a start ramped from 0 V ends in a time-reversal error of the Icarus bridge, so W7 is still open and listed

@@ -2,7 +2,7 @@
 
 WEALD is a dual-range step-up harvester interface for a quartz-free sensor radio, in transistor-level IP on IHP SG13G2. It takes an on-chip photovoltaic cell at 0.30 to 0.60 V and delivers a regulated 0.75 V rail at up to 20 uA. The main stage is a series-parallel switched-capacitor converter that multiplies by 3 (RANGE high, 0.30 to 0.40 V) or by 2 (RANGE low, 0.40 to 0.60 V). It is split into sixteen unit slices in two interleaved banks of groups of 1, 1, 2 and 4 units. The output is compared on both edges of the 2 MHz run clock, and each decision fires between one and eight units of the next bank, as set by a gear that follows the load. A subthreshold ring and a four-stage charge pump start the rail from 0 V, and a power-good detector hands it to the radio.
 
-This is the first cut: every block is a hand-written transistor circuit and the controller is synthesised to the kit's standard cells, all simulated as transistors. Corners, mismatch beyond the locked rows, layout and the model come next.
+Every analog block is a hand-written transistor circuit on the kit's devices. The controller is synthesisable SystemVerilog, synthesised to the kit's standard cells and simulated as their transistors in its own testbench and in noload. In the other whole-circuit testbenches its RTL is co-simulated, with every output driving the analog blocks through a kit buffer on VOUT. The circuit is signed off at the typical corner only; corners, mismatch beyond the locked rows, layout and the model come next.
 
 ## Block diagram
 
@@ -42,13 +42,13 @@ The radio must not draw more than the cold-start pump current before its first C
 | weald_ring | cells/weald_ring.spice | VIN | five-stage ring with STOP, 0.35 um devices, PHI and PHIB buffers |
 | weald_pump | cells/weald_pump.spice | VIN | four cross-coupled stages, 8 x 12.5 pF cap_cmim |
 | weald_pgood | cells/weald_pgood.spice | VOUT | 20 MOhm rhigh string with switched taps and two trip stages, PGOOD and OV |
-| weald_fbdiv | cells/weald_fbdiv.spice | VOUT | rhigh 1:2 divider with 2.2 pF over 1.0 pF compensation, enabled by PGOOD |
+| weald_fbdiv | cells/weald_fbdiv.spice | VOUT | rhigh 1:2 divider with 2.2 pF over 1.0 pF compensation, switched in at the top by PGOOD so that FB is two thirds of VOUT at once |
 | weald_cmp | cells/weald_cmp.spice | VOUT | StrongARM with 6 um2 NMOS pair, reference filter matched to the divider, SR latch |
-| weald_clkgen | cells/weald_clkgen.spice | VOUT | CLK buffer, non-overlap core, CC strobe on both edges, gated group lines |
-| weald_ctrl | rtl/weald_ctrl.sv | VOUT | decision, gear, RANGE and bank registers, STOP, reset from PGOOD |
-| weald_slice | cells/weald_slice.spice | VIN, VOUT | unit cell, two 12.5 pF cap_cmim, eight switches with bootstrapped drivers |
+| weald_clkgen | cells/weald_clkgen.spice | VOUT | CLK buffer, CC strobe from each CLK edge through a delay line (no RC timer), group lines gated by the clock phase |
+| weald_ctrl | rtl/weald_ctrl.sv | VOUT | decision at the end of each strobe for the bank that starts at that edge, gear, RANGE and bank registers, STOP, reset from PGOOD |
+| weald_slice | cells/weald_slice.spice | VIN, VOUT | unit cell, two 12.5 pF cap_cmim, eight switches with bootstrapped drivers and break-before-make from the gate nodes, 35 transistors; the units parameter sizes a group |
 
-cells/weald.spice is the top level. `make` synthesises the controller with Yosys onto the sg13g2 standard cells and writes build/weald_ctrl.spice, which every bench simulates as the cells' transistors.
+cells/weald.spice holds the top level weald and weald_core, which is everything but the controller. `make` synthesises the controller with Yosys onto the sg13g2 standard cells and writes build/weald_ctrl.spice, which the ctrl and noload testbenches simulate as the cells' transistors, and compiles the RTL with Icarus into build/weald_ctrl.vvp for the co-simulation (benches/ctrl_cosim.spice).
 
 ## Results
 
