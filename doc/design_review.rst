@@ -30,12 +30,12 @@ decks, one ngspice thread each.
      - Handoff on 200 pF: a one-unit first packet 0.5 to 1.5 periods after PGOOD lets VOUT fall through the falling trip
      - fatal
      - Controller leaves reset with four units and its first decision forced to fire
-     - ctrl on transistors at tt: first decision fires four units, then five, six and seven on consecutive fires. handoff and chain (VOUT minimum printed) not measured, the runs time out
+     - ctrl on transistors at tt: first decision fires four units, then five, six and seven on consecutive fires. chain at tt: VOUT at least 0.719 V from PGOOD on, against a 0.577 V falling trip. handoff gives no value yet (see W7 and the pending list)
    * - R3
      - One decision a period cannot hold 40 mV of ripple at 20 uA on 500 pF
      - fatal
      - Decisions on both CLK edges, two interleaved banks, strobe about 125 ns after each edge
-     - clkgen at tt: strobe 133 ns after both edges. ripple rows not measured, the conv runs time out
+     - Replaced by the edge strobe of W5. conv, CI run: ripple 21.1 and 33.2 mV at tt for 3:1 (0.30 and 0.40 V), 11.6 and 29.1 mV for 2:1 (0.40 and 0.60 V), 22.9, 11.5 and 31.9 mV at fast_hot. Skips and gear are not counted by the testbench yet
    * - R4
      - PGOOD and OV trips move with the threshold
      - serious
@@ -45,12 +45,12 @@ decks, one ngspice thread each.
      - With RUN low the pump overpowers regulation at 0.60 V
      - serious
      - STOP = (PGOOD and (RUN or SKIP)) or OV in the controller
-     - conv with run_level=0 (RUN held low) not run, the whole-circuit run times out
+     - conv with run_level=0 (RUN held low) not run yet. The controller now has STOP = (PGOOD and (RUN or DECIDED)) or OV
    * - R6
      - RANGE undefined during the handoff
      - serious
      - RANGE is a strap tied to VOUT or VSS
-     - handoff and chain tie RANGE to VOUT from 0 V; not measured, the runs time out
+     - chain ties RANGE to VOUT from 0 V and is met at tt: 0.772 V after RUN. handoff gives no value yet
    * - R7
      - A RANGE change keeps the old gear and fires about 46 pC
      - minor
@@ -65,17 +65,17 @@ decks, one ngspice thread each.
      - Clocking and logic power 2.5 times too low
      - serious
      - Gated group lines in the clock generator, bank registers clocked only in their own half-period
-     - clkgen 0.83 uW and ctrl 0.92 uW at tt against 0.3 uW each, still over. noload and the efficiency rows not measured
+     - clkgen 0.21 uW plus 0.44 uW of line charge and ctrl 0.99 uW at tt. Efficiency 62.4% (3:1, 0.32 V) and 71.9% (2:1, 0.42 V) at tt in the CI run. noload gives no value yet
    * - R10
      - CI time of the whole-circuit runs
      - serious
      - Keep the controller small and time one conv run first
-     - conv at tt took 4.7 CPU minutes for 1.2 of its 60 us, and failed with steps over 1 ns; the slow_cold run lost its initial condition. The 29 whole-circuit runs cannot run in CI, so they stop at a two-minute limit. The whole signoff run then took 20 minutes on 8 cores and 154 CPU minutes
+     - First cut: conv at tt took 4.7 CPU minutes for 1.2 of its 60 us. After W1 a conv run of 54 us takes 15 to 20 CPU minutes at tt and fast_hot; at slow_cold the operating point fails (W7). The CPU time of the whole signoff run is given in the closing note of this work
    * - R11
      - What vdd feeds was unclear
      - minor
      - Every block runs from VOUT or VIN; vdd sets the CLK and RUN levels and feeds block testbenches; the meter counts VIN energy alone
-     - Meter tests pass on a divider of known answer. The conv testbench prints clock, RUN and VREF energy beside the meter; not measured
+     - Meter tests pass on a divider of known answer. conv at tt, 3:1, 0.32 V: the clock source gives 0.23 pJ over the 50 us window (under 5 nW) and RUN and VREF under 1 fJ, against 743 pJ delivered
    * - C1
      - Dark start at 0.60 V overshoots the 1.5 V rating because OV acts late
      - serious

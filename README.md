@@ -52,30 +52,44 @@ cells/weald.spice holds the top level weald and weald_core, which is everything 
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads. The rows of the specification are judged by `signoff run signoff/weald.toml`, whose last line is the verdict: only SIGNOFF PASS is signed off. The figures of the first table come from that run, made by `bash .ci/run` on a fresh clone of this work, which ended SIGNOFF OPEN (5 of 24 rows met, every other on the pending list) in 20 minutes on 8 cores and 154 CPU minutes. The Run column names the bench and the corners whose runs gave them; the same figures came from `signoff sim signoff/weald.toml BENCH --corner CORNER` while the blocks were designed.
+Every figure below is from the schematic with estimated wire loads. The rows of the specification are judged by `signoff run signoff/weald.toml`, whose last line is the verdict: only SIGNOFF PASS is signed off. Unless a row says otherwise, the figures come from that run as made by `bash .ci/run` on a fresh clone of this work (the CI run), with the co-simulated controller in every whole-circuit row but noload. Where the CI run gave no figure, the Run column names the `signoff sim signoff/weald.toml BENCH --corner CORNER` run of the same decks that did.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| pump_0v35 | at least 0.3 uA | 2.28 uA at tt, 0.303 uA at slow_cold, 9.35 uA at fast_hot | pump, each corner |
-| ring_start | above 0 kHz | 2468 kHz at tt, 289 kHz at slow_cold, 10.5 MHz at fast_hot | pump, each corner |
-| pump_0v30_stretch | above 0 uA | 0.50 uA at tt, 0.047 uA at slow_cold, 3.32 uA at fast_hot | pump, each corner |
-| start_mismatch_ring | above 0 kHz, 30 samples | 245 to 466 kHz | pump, slow_cold, 30 samples |
-| start_mismatch_pump | above 0 uA, 30 samples | 0.037 to 0.190 uA | pump, slow_cold, 30 samples |
-| cmp_offset | within 12 mV at 3 sigma | -9.07 to 8.98 mV at tt, -8.56 to 8.33 mV at slow_cold, -11.92 to 11.92 mV at fast_hot | cmp, each corner, 30 samples |
-| darkstart_device_voltage (own row) | at most 1.5 V | 1.503 V, not met | darkstart, fast_hot |
-| output mean, ripple, efficiency, no-load power, handoff, chain_from_dead | as locked | not measured: the whole-circuit runs time out | conv, noload, handoff, chain |
-| model and controller rows | as locked | not built | |
+| vout_3to1_0v30_20ua | 0.70 to 0.80 V | 0.752 V at tt, 0.754 V at fast_hot; no value at slow_cold | conv, CI run |
+| vout_2to1_0v40_20ua | 0.70 to 0.80 V | 0.738 V at tt, 0.743 V at fast_hot; no value at slow_cold | conv, CI run |
+| vout_3to1_0v40_1ua | 0.70 to 0.80 V | no value: time step too small at 54.0 us (tt) and 10.0 us (fast_hot) | conv, CI run |
+| vout_2to1_0v60_1ua | 0.70 to 0.80 V | 0.767 V at tt and fast_hot; no value at slow_cold | conv, CI run |
+| ripple_3to1_20ua | at most 40 mV | 21.1 and 33.2 mV at tt (0.30 and 0.40 V), 22.9 mV at fast_hot and 0.30 V | conv, CI run |
+| ripple_2to1_20ua | at most 40 mV | 11.6 and 29.1 mV at tt (0.40 and 0.60 V), 11.5 and 31.9 mV at fast_hot | conv, CI run |
+| eff_3to1_0v32 | at least 60% | 62.4% at tt; fast_hot stops at 28 us | conv, CI run |
+| eff_2to1_0v42 | at least 60% | 71.9% at tt, 68.8% at fast_hot | conv, CI run |
+| eff_3to1_0v32_stretch | at least 70% at tt | 62.4%, not met | conv, CI run |
+| chain_from_dead | 0.70 to 0.80 V at tt | 0.772 V; PGOOD at 55.6 us, RUN at 65.4 us, VOUT at least 0.719 V after PGOOD | chain, tt, `signoff sim` |
+| handoff | 0.70 to 0.80 V | no value: time reversal in the Icarus bridge at 10.4 us (tt), time step too small at 5.1 us (slow_cold) | handoff, `signoff sim` |
+| noload_input_power | at most 2 uW at tt | no value yet | noload |
+| pump_0v35 | at least 0.3 uA | 2.27 uA at tt, 0.301 uA at slow_cold, 9.33 uA at fast_hot | pump, CI run |
+| ring_start | above 0 kHz | 2468 kHz at tt, 289 kHz at slow_cold, 10.5 MHz at fast_hot | pump, CI run |
+| pump_0v30_stretch | above 0 uA | 0.499 uA at tt, 3.32 uA at fast_hot; slow_cold stops with a time step too small | pump, CI run |
+| start_mismatch_ring, start_mismatch_pump | above 0, 30 samples | 245 to 466 kHz and 0.037 to 0.190 uA | pump, slow_cold, CI run |
+| cmp_offset | within 12 mV at 3 sigma | -5.4 to 9.3 mV at tt (first 10 samples of the CI run); -7.6 to 13.9 mV at fast_hot (24 samples), not met | cmp, CI run and `signoff sim` at fast_hot |
+| darkstart_device_voltage (own row) | at most 1.5 V at fast_hot | 1.498 V | darkstart, fast_hot, `signoff sim` |
+| model, controller and flow rows | as locked | not built | |
 
-Block testbenches with no locked row, from `signoff sim signoff/weald.toml BENCH --corner tt` unless another corner is named:
+A slow_cold conv run does not start: its operating point fails, and a start ramped from 0 V ends in a time-reversal error of the Icarus bridge. Every whole-circuit row is therefore open at slow_cold, and the corners are the next work.
+
+The co-simulated whole circuit costs about 15 to 20 CPU seconds per simulated microsecond in steady regulation at tt and fast_hot (a conv run of 54 us takes 15 to 20 CPU minutes in the CI run, and a 6 us window at fast_hot took 100 s on a loaded machine), against a target of 6 and a limit of 10. The figure at slow_cold is not measured, because the run does not reach regulation.
+
+Block testbenches with no locked row, from `signoff sim signoff/weald.toml BENCH --corner CORNER`:
 
 | Block | Figure | Run |
 |---|---|---|
-| weald_slice | 4.79 kOhm for 16 units and 64% per firing (3:1, 0.32 V); 2.46 kOhm and 76% (2:1, 0.42 V); 6.74 and 2.74 kOhm at slow_cold | slice |
-| weald_ring | 2433 kHz at 0.35 V, 3.61 uS of frequency times stage capacitance at slow_cold and 0.35 V | ring |
-| weald_pgood | PGOOD 0.715 V rising, 0.577 V falling, OV 0.987 V, 54 nA at 0.75 V | pgood |
-| weald_clkgen | strobe 133 ns after each edge, 83 ns wide, 0.83 uW | clkgen |
-| weald_fbdiv | FB within 0.6 mV of its final value 50 ns after a step | fbdiv |
-| weald_ctrl | gear and bank sequence as designed, 0.92 uW at 4 MHz strobes | ctrl |
+| weald_slice | 4.90 kOhm for 16 units and 66.9% per firing (3:1, 0.32 V); 2.47 kOhm and 78.3% (2:1, 0.42 V); 6.47 kOhm and 65.2% at slow_cold (3:1, 0.30 V); 35 transistors | slice, tt and slow_cold |
+| weald_clkgen | CC from 1.8 to 25.5 ns after each edge at tt, ending 37.7 ns after it at slow_cold; 0.21 uW plus 0.44 uW of line charge at tt; 62 transistors | clkgen, each corner |
+| weald_cmp | DEC settled 10.5, 9.5 and 12.4 ns before CC falls at 1 mV (tt, slow_cold, fast_hot); 0.24 uW at tt | cmp, each corner |
+| weald_fbdiv | FB within 1.65 mV of two thirds of VOUT 100 ns after EN rises at 0.715 V, every corner | fbdiv, each corner |
+| weald_pgood | PGOOD 0.715 V rising, 0.577 V falling, OV 0.988 V at tt; 0.686 and 0.513 V at slow_cold | pgood, tt and slow_cold |
+| weald_ctrl | units per decision 4, 5, 6, 7, skip, 7, skip, skip for the test pattern; 0.99 uW at tt | ctrl, tt |
 
 The open items, with their figures and reasons, are listed in signoff/pending, which CI prints. Design failures met on the way and their fixes are in doc/notes/, and the design review is in doc/design_review.rst.
 
@@ -86,10 +100,10 @@ make setup && make conv
 make test
 ```
 
-The first command installs the meter's Python packages and runs one typical conv point (3:1, 0.32 V, 20 uA). In this first cut it stops at its two-minute limit, because a whole-circuit run on transistors takes hours. The second runs the meter's tests with pytest and then `signoff run signoff/weald.toml`. One bench at one corner is run by `make bench BENCH=pump CORNER=slow_cold`, with `AT=vin=0.40` to set a parameter.
+The first command installs the meter's Python packages and runs one typical conv point (3:1, 0.32 V, 20 uA, 54 us of simulated time), which takes about 15 CPU minutes. The second runs the meter's tests with pytest and then `signoff run signoff/weald.toml`. One bench at one corner is run by `make bench BENCH=pump CORNER=slow_cold`, with `AT=vin=0.40` to set a parameter.
 
-Required tools: `signoff`, the project's sign-off command, whose last line decides (only SIGNOFF PASS is signed off); ngspice 45; Yosys with read_slang; the IHP SG13G2 PDK under `$PDK_ROOT`; Python 3 with numpy, scipy and pytest. `bash .ci/run` installs what the machine lacks and runs the tests.
+Required tools: `signoff`, the project's sign-off command, whose last line decides (only SIGNOFF PASS is signed off); ngspice 45 with XSPICE and its Icarus co-simulation library; Icarus Verilog; Yosys with read_slang; the IHP SG13G2 PDK under `$PDK_ROOT`; Python 3 with numpy, scipy and pytest. `bash .ci/run` installs what the machine lacks and runs the tests.
 
 ## Efficiency meter
 
-weald/meter.py reads the waveform that the conv testbench writes (conv.dat), finds the rising run-clock edges, skips 20 cycles and integrates VIN and VOUT energy over the next 100 whole cycles. It prints eff_pct, vout_mean and ripple_mv. Input energy is the VIN pin's alone; the testbench lists the energy of the clock, RUN and VREF sources beside it. A missing, truncated or garbled waveform, too few clock edges, or an energy of the wrong sign makes it exit non-zero.
+weald/meter.py reads the waveform that the conv testbench writes (conv.dat), finds the rising run-clock edges, skips the settling cycles (20 by default, 8 as the sign-off runs it, since conv starts at the rail and releases it after two cycles) and integrates VIN and VOUT energy over the next 100 whole cycles. It prints eff_pct, vout_mean and ripple_mv. Input energy is the VIN pin's alone; the testbench lists the energy of the clock, RUN and VREF sources beside it. A missing, truncated or garbled waveform, too few clock edges, or an energy of the wrong sign makes it exit non-zero.
