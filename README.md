@@ -52,7 +52,7 @@ cells/weald.spice holds the top level weald and weald_core, which is everything 
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads. The rows of the specification are judged by `signoff run signoff/weald.toml`, whose last line is the verdict: only SIGNOFF PASS is signed off. Unless a row says otherwise, the figures come from that run as made by `bash .ci/run` on a fresh clone of this work (the CI run), with the co-simulated controller in every whole-circuit row but noload. Where the CI run gave no figure, the Run column names the `signoff sim signoff/weald.toml BENCH --corner CORNER` run of the same decks that did.
+Every figure below is from the schematic with estimated wire loads. The rows of the specification are judged by `signoff run signoff/weald.toml`, whose last line is the verdict: only SIGNOFF PASS is signed off. Unless a row says otherwise, the figures come from that run as made by `bash .ci/run` on a fresh clone of this work (the CI run), with the co-simulated controller in every whole-circuit row but noload. The CI run was stopped after 79 minutes, when every pump run, 22 of the 24 conv runs and 21 of the 90 comparator samples had finished, noload had run for 25 CPU minutes without a figure, and chain and handoff had not started; its circuits and testbenches are those of this commit, and only run limits and the pending list changed after it. Where the CI run gave no figure, the Run column names the `signoff sim signoff/weald.toml BENCH --corner CORNER` run that did.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -65,7 +65,7 @@ Every figure below is from the schematic with estimated wire loads. The rows of 
 | eff_3to1_0v32 | at least 60% | 62.4% at tt; fast_hot stops at 28 us | conv, CI run |
 | eff_2to1_0v42 | at least 60% | 71.9% at tt, 68.8% at fast_hot | conv, CI run |
 | eff_3to1_0v32_stretch | at least 70% at tt | 62.4%, not met | conv, CI run |
-| chain_from_dead | 0.70 to 0.80 V at tt | 0.772 V; PGOOD at 55.6 us, RUN at 65.4 us, VOUT at least 0.719 V after PGOOD | chain, tt, `signoff sim` |
+| chain_from_dead | 0.70 to 0.80 V at tt | 0.772 V; PGOOD at 55.6 us, RUN at 65.4 us, VOUT at least 0.719 V after PGOOD | chain, tt, `signoff sim` with the co-simulation's unset outputs still at mid-rail in the operating point |
 | handoff | 0.70 to 0.80 V | no value: time reversal in the Icarus bridge at 10.4 us (tt), time step too small at 5.1 us (slow_cold) | handoff, `signoff sim` |
 | noload_input_power | at most 2 uW at tt | no value yet | noload |
 | pump_0v35 | at least 0.3 uA | 2.27 uA at tt, 0.301 uA at slow_cold, 9.33 uA at fast_hot | pump, CI run |
