@@ -2,7 +2,7 @@
 
 WEALD is a dual-range step-up harvester interface for a quartz-free sensor radio, in transistor-level IP on IHP SG13G2. It takes an on-chip photovoltaic cell at 0.30 to 0.60 V and delivers a regulated 0.75 V rail at up to 20 uA. The main stage is a series-parallel switched-capacitor converter that multiplies by 3 (RANGE high, 0.30 to 0.40 V) or by 2 (RANGE low, 0.40 to 0.60 V). It is split into sixteen unit slices in two interleaved banks of groups of 1, 1, 2 and 4 units. The output is compared on both edges of the 2 MHz run clock, and each decision fires between one and eight units of the next bank, as set by a gear that follows the load. A subthreshold ring and a four-stage charge pump start the rail from 0 V, and a power-good detector hands it to the radio.
 
-Every analog block is a hand-written transistor circuit on the kit's devices. The controller is synthesisable SystemVerilog, synthesised to the kit's standard cells and simulated as their transistors in its own testbench and in noload. In the other whole-circuit testbenches its RTL is co-simulated, with every output driving the analog blocks through a kit buffer on VOUT. The circuit is signed off at the typical corner only; corners, mismatch beyond the locked rows, layout and the model come next.
+Every analog block is a hand-written transistor circuit on the kit's devices. The controller is synthesisable SystemVerilog, synthesised to the kit's standard cells and simulated as their transistors in its own testbench and in noload. In the other whole-circuit testbenches its RTL is co-simulated, with every output driving the analog blocks through a kit buffer on VOUT. The whole circuit regulates at the typical and fast corners but does not yet start at the slow corner; the corners, mismatch beyond the locked rows, layout and the model come next.
 
 ## Block diagram
 
@@ -52,7 +52,7 @@ cells/weald.spice holds the top level weald and weald_core, which is everything 
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads. The rows of the specification are judged by `signoff run signoff/weald.toml`, whose last line is the verdict: only SIGNOFF PASS is signed off. Unless a row says otherwise, the figures come from that run as made by `bash .ci/run` on a fresh clone of this work (the CI run), with the co-simulated controller in every whole-circuit row but noload. The CI run was stopped after 79 minutes, when every pump run, 22 of the 24 conv runs and 21 of the 90 comparator samples had finished, noload had run for 25 CPU minutes without a figure, and chain and handoff had not started; its circuits and testbenches are those of this commit, and only run limits and the pending list changed after it. Where the CI run gave no figure, the Run column names the `signoff sim signoff/weald.toml BENCH --corner CORNER` run that did.
+Every figure below is from the schematic with estimated wire loads. The rows of the specification are judged by `signoff run signoff/weald.toml`, whose last line is the verdict: only SIGNOFF PASS is signed off. Unless a row says otherwise, the figures come from that run as made by `bash .ci/run` on a fresh clone of this work (the CI run), with the co-simulated controller in every whole-circuit row but noload. The CI run was stopped after 79 minutes, when every pump run, 22 of the 24 conv runs and 19 of the 90 comparator samples had finished, noload had run for 25 CPU minutes without a figure, and chain and handoff had not started; its circuits and testbenches are those of this commit, and only run limits and the pending list changed after it. Where the CI run gave no figure, the Run column names the `signoff sim signoff/weald.toml BENCH --corner CORNER` run that did.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -72,7 +72,7 @@ Every figure below is from the schematic with estimated wire loads. The rows of 
 | ring_start | above 0 kHz | 2468 kHz at tt, 289 kHz at slow_cold, 10.5 MHz at fast_hot | pump, CI run |
 | pump_0v30_stretch | above 0 uA | 0.499 uA at tt, 3.32 uA at fast_hot; slow_cold stops with a time step too small | pump, CI run |
 | start_mismatch_ring, start_mismatch_pump | above 0, 30 samples | 245 to 466 kHz and 0.037 to 0.190 uA | pump, slow_cold, CI run |
-| cmp_offset | within 12 mV at 3 sigma | -5.4 to 9.3 mV at tt (first 10 samples of the CI run); -7.6 to 13.9 mV at fast_hot (24 samples), not met | cmp, CI run and `signoff sim` at fast_hot |
+| cmp_offset | within 12 mV at 3 sigma | -4.0 to 8.9 mV at tt (19 finished samples of the CI run); -7.6 to 13.9 mV at fast_hot (24 samples), not met | cmp, CI run and `signoff sim` at fast_hot |
 | darkstart_device_voltage (own row) | at most 1.5 V at fast_hot | 1.498 V | darkstart, fast_hot, `signoff sim` |
 | model, controller and flow rows | as locked | not built | |
 
