@@ -72,7 +72,7 @@ Every figure below is from the schematic with estimated wire loads. The rows of 
 | ring_start | above 0 kHz | 2468 kHz at tt, 289 kHz at slow_cold, 10.5 MHz at fast_hot | pump, CI run |
 | pump_0v30_stretch | above 0 uA | 0.499 uA at tt, 3.32 uA at fast_hot; slow_cold stops with a time step too small | pump, CI run |
 | start_mismatch_ring, start_mismatch_pump | above 0, 30 samples | 245 to 466 kHz and 0.037 to 0.190 uA | pump, slow_cold, CI run |
-| cmp_offset | within 12 mV at 3 sigma | -4.0 to 8.9 mV at tt (19 finished samples of the CI run); -7.6 to 13.9 mV at fast_hot (24 samples), not met | cmp, CI run and `signoff sim` at fast_hot |
+| cmp_offset | within 12 mV at 3 sigma | -4.0 to 8.9 mV at tt (19 finished samples of the CI run); -7.8 to 13.4 mV at fast_hot (28 samples), and 7 fast_hot samples find no DEC flip in the decision-time step, not met | cmp, CI run and `signoff sim` at fast_hot |
 | darkstart_device_voltage (own row) | at most 1.5 V at fast_hot | 1.498 V | darkstart, fast_hot, `signoff sim` |
 | model, controller and flow rows | as locked | not built | |
 
