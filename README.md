@@ -65,7 +65,7 @@ Every figure below is from the schematic with estimated wire loads. The rows of 
 | eff_3to1_0v32 | at least 60% | 62.4% at tt; fast_hot stops at 28 us | conv, CI run |
 | eff_2to1_0v42 | at least 60% | 71.9% at tt, 68.8% at fast_hot | conv, CI run |
 | eff_3to1_0v32_stretch | at least 70% at tt | 62.4%, not met | conv, CI run |
-| chain_from_dead | 0.70 to 0.80 V at tt | 0.772 V; PGOOD at 55.6 us, RUN at 65.4 us, VOUT at least 0.719 V after PGOOD | chain, tt, `signoff sim` with the co-simulation's unset outputs still at mid-rail in the operating point |
+| chain_from_dead | 0.70 to 0.80 V at tt | 0.772 V; PGOOD first at 55.6 us, RUN at 65.4 us, VOUT at least 0.719 V after PGOOD; PGOOD falls to 0 V once within 50 ns of its first rise | chain, tt, `signoff sim` |
 | handoff | 0.70 to 0.80 V | 0.756 V at fast_hot (PGOOD at 3.7 us, VOUT at least 0.720 V after it); no value at tt (time reversal in the Icarus bridge at 10.4 us) or slow_cold (time step too small at 5.1 us) | handoff, `signoff sim` |
 | noload_input_power | at most 2 uW at tt | no value yet | noload |
 | pump_0v35 | at least 0.3 uA | 2.27 uA at tt, 0.301 uA at slow_cold, 9.33 uA at fast_hot | pump, CI run |
