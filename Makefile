@@ -8,7 +8,7 @@ CORNER ?= tt
 export TMPDIR := /tmp
 export TERM ?= xterm
 
-.PHONY: all setup ctrl test pytest signoff conv bench clean
+.PHONY: all setup ctrl layout test pytest signoff conv bench clk-loss pump-beside crossed clean
 
 all: ctrl
 
@@ -25,6 +25,11 @@ build/weald_ctrl.json: rtl/weald_ctrl.sv scripts/synth_ctrl.tcl
 build/weald_ctrl.spice: build/weald_ctrl.json scripts/ctrl_spice.py
 	$(PYTHON) scripts/ctrl_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
 
+# the drawn main-stage slice
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/weald_slice.py
+
 # the RTL for co-simulation in the whole-circuit benches
 build/weald_ctrl.vvp: rtl/weald_ctrl.sv
 	mkdir -p build
@@ -36,8 +41,9 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: ctrl
+signoff: ctrl layout
 	signoff run $(CONFIG)
+	signoff run signoff/weald_slice.toml
 
 # the main job, one typical conv run
 conv: ctrl
@@ -46,6 +52,28 @@ conv: ctrl
 # one bench at one corner: make bench BENCH=ring CORNER=slow_cold
 bench: ctrl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT))
+
+# review cases outside CI
+# CLK stopped for 200 us with RUN high
+clk-loss: ctrl
+	signoff sim $(CONFIG) clk_loss --corner tt -j 1 --out build/signoff/clk_loss
+
+# pump beside the main stage before RUN, full light at the fast corner
+pump-beside: ctrl
+	signoff sim $(CONFIG) conv --corner fast_hot --at ratio=2 --at vin=0.60 --at load_ua=1,20 --at run_level=0 -j 2 --out build/signoff/pump_beside_conv
+	signoff sim $(CONFIG) handoff --corner fast_hot --at ratio=2 --at vin=0.60 -j 1 --out build/signoff/pump_beside_handoff
+
+# each block's shortest testbench at corners crossed against the locked ones
+CROSSED := ss_hot,ff_cold,ff_low,ff_wcs,ss_bcs
+CROSSED_BENCHES := ring pump pgood fbdiv clkgen cmp slice ctrl
+crossed: ctrl
+	mkdir -p build/crossed
+	for bench in $(CROSSED_BENCHES); do \
+	  signoff sim scripts/crossed.toml $$bench --corner $(CROSSED) \
+	    --samples $$(if [ $$bench = cmp ]; then echo 2; else echo 0; fi) -j 4 \
+	    --out build/crossed/$$bench > build/crossed/$$bench.log 2>&1; \
+	  cat build/crossed/$$bench.log; \
+	done
 
 clean:
 	rm -rf build spec

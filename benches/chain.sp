@@ -25,20 +25,20 @@ rref vref_src vref 10k
 rstrap_hi vout range {ratio > 2.5 ? 1 : 1e12}
 rstrap_lo range 0 {ratio > 2.5 ? 1e12 : 1}
 
-xdut vin vout 0 clk run range vref pgood cc ck dec ov ena0 ena1 ena2 ena3 enb0 enb1 enb2 enb3 r3a r3b stop weald_core
-xctrl vout 0 cc ck dec pgood run range ov ena0 ena1 ena2 ena3 enb0 enb1 enb2 enb3 r3a r3b stop weald_ctrl_cosim
+xdut vin vout 0 clk run range vref pgood weald_cosim
+cradio pgood 0 50f
 
 * load: held off until PGOOD, 1 uA until RUN, then the full load
 vmeter_out vout vout_load 0
 cout vout_load 0 200p
 bload vout_load 0 i=0.5*(1+tanh((v(pgood)-0.35)/0.01))*(1u + ({load_ua}-1)*1u*v(run)/{vdd})
 
-.include strobe_steps.spice
+.include top_bench.spice
 
 .tran 10n 140u
 .control
 set num_threads=1
-save v(vout) v(pgood) v(run) v(clk) v(stop)
+save v(vout) v(pgood) v(run) v(clk) v(xdut.stop)
 run
 meas tran t_pgood when v(pgood)=0.35 rise=1
 meas tran t_run when v(run)=0.35 rise=1

@@ -24,22 +24,18 @@ rref vref_src vref 10k
 rstrap_hi vout range {ratio > 2.5 ? 1 : 1e12}
 rstrap_lo range 0 {ratio > 2.5 ? 1e12 : 1}
 
-xdut vin vout 0 clk run range vref pgood cc ck dec ov ena0 ena1 ena2 ena3 enb0 enb1 enb2 enb3 r3a r3b stop weald_core
-xctrl vout 0 cc ck dec pgood run range ov ena0 ena1 ena2 ena3 enb0 enb1 enb2 enb3 r3a r3b stop weald_ctrl_cosim
+xdut vin vout 0 clk run range vref pgood weald_cosim
+cradio pgood 0 50f
 
 * load
 vmeter_out vout vout_load 0
 cout vout_load 0 500p
 iload vout_load 0 {load_ua*1u}
 
-* The operating point is taken with VOUT held at its start by a source that opens after
-* two clock periods, so the run starts from the rail and the resting flying capacitors.
-vpre pre 0 {vstart}
-vpre_open pre_ctl 0 pwl(0 1 1u 1 1.01u 0)
-spre pre vout_load pre_ctl 0 precharge
-.model precharge sw vt=0.5 vh=0.1 ron=10 roff=1e12
+* VOUT held for two clock periods
+xhold vout_load vout_hold v_op={vstart} v_start={vstart} t_open=1u
 
-.include strobe_steps.spice
+.include top_bench.spice
 
 .tran 10n 54.2u
 .control

@@ -48,3 +48,10 @@ crun RUN VSS 3f
 crange RANGE VSS 6f
 cov OV VSS 3f
 .ends weald_ctrl_cosim
+
+* weald_cosim
+* the whole IP with the controller co-simulated, ports as weald
+.subckt weald_cosim VIN VOUT VSS CLK RUN RANGE VREF PGOOD
+xcore VIN VOUT VSS CLK RUN RANGE VREF PGOOD CC CK DEC OV ENA0 ENA1 ENA2 ENA3 ENB0 ENB1 ENB2 ENB3 R3A R3B STOP weald_core
+xctrl VOUT VSS CC CK DEC PGOOD RUN RANGE OV ENA0 ENA1 ENA2 ENA3 ENB0 ENB1 ENB2 ENB3 R3A R3B STOP weald_ctrl_cosim
+.ends weald_cosim

@@ -33,8 +33,8 @@ rref vref_src vref 10k
 rstrap_hi vout range {ratio > 2.5 ? 1 : 1e12}
 rstrap_lo range 0 {ratio > 2.5 ? 1e12 : 1}
 
-xdut vin vout 0 clk run range vref pgood cc ck dec ov ena0 ena1 ena2 ena3 enb0 enb1 enb2 enb3 r3a r3b stop weald_core
-xctrl vout 0 cc ck dec pgood run range ov ena0 ena1 ena2 ena3 enb0 enb1 enb2 enb3 r3a r3b stop weald_ctrl_cosim
+xdut vin vout 0 clk run range vref pgood weald_cosim
+cradio pgood 0 50f
 
 * load, 200 pF for cold start
 vmeter_out vout vout_load 0
@@ -44,17 +44,14 @@ bload vout_load 0 i={load_ua*1u}*0.5*(1+tanh((v(pgood)-0.35)/0.01))
 * The operating point is taken at 0.30 V, under every trip, because at the start level the
 * power-good and OV stages have two solutions and the operating point can pick OV high. The
 * source then lifts VOUT to its start and opens at 0.3 us.
-vpre pre 0 pwl(0 0.30 0.05u 0.30 0.25u {vstart})
-vpre_open pre_ctl 0 pwl(0 1 0.3u 1 0.31u 0)
-spre pre vout_load pre_ctl 0 precharge
-.model precharge sw vt=0.5 vh=0.1 ron=10 roff=1e12
+xhold vout_load vout_hold v_op=0.30 v_start={vstart} t_lift=0.25u t_open=0.3u
 
-.include strobe_steps.spice
+.include top_bench.spice
 
 .tran 10n 70u
 .control
 set num_threads=1
-save v(vout) v(pgood) v(run) v(clk) v(vref) v(stop)
+save v(vout) v(pgood) v(run) v(clk) v(vref) v(xdut.stop)
 run
 meas tran t_pgood when v(pgood)=0.35 rise=1
 meas tran t_run when v(run)=0.35 rise=1
@@ -65,7 +62,7 @@ meas tran ripple_v pp v(vout) from=$&t_from to=$&t_to
 meas tran vout_min min v(vout) from=$&t_pgood to=$&t_to
 meas tran vout_peak max v(vout) from=$&t_pgood to=$&t_to
 meas tran pgood_min min v(pgood) from=$&t_pgood to=$&t_to
-meas tran t_stop when v(stop)=0.35 rise=1
+meas tran t_stop when v(xdut.stop)=0.35 rise=1
 let t_pgood_us = t_pgood*1e6
 let t_run_us = t_run*1e6
 let t_stop_us = t_stop*1e6

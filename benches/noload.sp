@@ -21,24 +21,22 @@ rstrap_lo range 0 {ratio > 2.5 ? 1e12 : 1}
 
 * controller on transistors
 xdut vin vout 0 clk run range vref pgood weald
+cradio pgood 0 50f
 
 cout vout 0 500p
 
 * VOUT starts under the falling power-good trip, so that the operating point resets the
-* controller's flops, and is lifted to just under the rising trip by a source that opens
-* at 0.5 us, after which the pump carries it through the trip
-vpre pre 0 pwl(0 0.55 0.1u 0.55 0.4u 0.70)
-vpre_open pre_ctl 0 pwl(0 1 0.5u 1 0.51u 0)
-spre pre vout pre_ctl 0 precharge
-.model precharge sw vt=0.5 vh=0.1 ron=10 roff=1e12
+* controller's flops, and the source lifts it through the rising trip to the rail before it
+* opens, so that PGOOD releases the controller as it would at the end of a cold start
+xhold vout vout_hold v_op=0.55 v_start=0.74 t_lift=0.4u t_open=0.5u
 
 * KLU fails the operating point of the standard cells and then crawls, and a charge
 * tolerance of 1e-12 stops them at a clock edge, so this deck keeps the defaults
 .options sparse chgtol=1e-14
 
-.include strobe_steps.spice
+.include top_bench.spice
 
-.tran 10n 40u
+.tran 10n 16u
 .control
 set num_threads=1
 save v(vin) i(vmeter_in) v(vout) v(xdut.xcore.ta0) v(xdut.xcore.tb0)

@@ -1,0 +1,24 @@
+* operating point
+* At slow_cold the leakage of the switches and latches is too small to fix the voltage of
+* nodes that only off devices reach (a slice's bottom plate, the ring's phases), and every
+* stepping method fails. 10 GOhm from each node to ground settles them and leaks under
+* 0.1 nA a node.
+.options rshunt=1e10
+
+* breakpoints every 3 ns for 45 ns after each CLK edge
+* The comparator regenerates inside one step when the step grows over the strobe, because a
+* charge tolerance of 1e-12 lets its femtofarad nodes take any step, and the run then stops with
+* a time step too small or the latch flips the wrong way. A PWL corner is a breakpoint, so these
+* hold the step short until the decision is in the controller and the lines have moved.
+vstrobe_steps strobe_steps 0 pwl(0 0 3n 0 6n 0 9n 0 12n 0 15n 0 18n 0 21n 0 24n 0 27n 0 30n 0 33n 0 36n 0 39n 0 42n 0 45n 0 250n 0) r=0
+rstrobe_steps strobe_steps 0 1meg
+
+* VOUT hold
+* The source holds OUT at v_op through the operating point, moves it to v_start by t_lift and
+* is disconnected at t_open, so that the run starts from a state the circuit has reached.
+.subckt vout_hold OUT v_op=0.75 v_start=0.75 t_lift=0.2u t_open=1u
+vhold hold 0 pwl(0 {v_op} {t_lift/4} {v_op} {t_lift} {v_start})
+vopen open 0 pwl(0 1 {t_open} 1 {t_open+10n} 0)
+shold hold OUT open 0 hold_switch
+.model hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
+.ends vout_hold
