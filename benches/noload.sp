@@ -30,22 +30,22 @@ cout vout 0 500p
 * opens, so that PGOOD releases the controller as it would at the end of a cold start
 xhold vout vout_hold v_op=0.55 v_start=0.74 t_lift=0.4u t_open=0.5u
 
-* KLU fails the operating point of the standard cells and then crawls, and a charge
-* tolerance of 1e-12 stops them at a clock edge, so this deck keeps the defaults
-.options sparse chgtol=1e-14
+* a charge tolerance of 1e-12 stops the standard cells at a clock edge
+.options chgtol=1e-14
 
 .include top_bench.spice
 
-.tran 10n 16u
+.tran 10n 24u
 .control
 set num_threads=1
 save v(vin) i(vmeter_in) v(vout) v(xdut.xcore.ta0) v(xdut.xcore.tb0)
 run
 
-* a window of whole pulse groups: from the third firing to the thirteenth
+* a window of whole pulse groups, from the fifth firing to the twenty-first, after the
+* packets that follow PGOOD and the overshoot they leave
 let fired = v(xdut.xcore.ta0) + v(xdut.xcore.tb0)
-meas tran t_first when fired=0.35 rise=3
-meas tran t_last when fired=0.35 rise=13
+meas tran t_first when fired=0.35 rise=5
+meas tran t_last when fired=0.35 rise=21
 let p_in = v(vin)*i(vmeter_in)
 meas tran e_in integ p_in from=$&t_first to=$&t_last
 meas tran vout_first find v(vout) at=$&t_first
