@@ -5,14 +5,15 @@ weald_cmp offset search through the feedback divider
 * supply
 vvdd vdd 0 {vdd}
 
-* divider input, held, ramped up so that FB passes 0.48 to 0.52 V, held, ramped down
-* 0.6 mV of VOUT a strobe sets a search step of 0.4 mV at FB, 0.2 mV on the mean of both trips
-vvout voutsrc 0 pwl(0 {ramp_on*0.72+(1-ramp_on)*vout_hold}
-+ 5u {ramp_on*0.72+(1-ramp_on)*vout_hold}
-+ 30u {ramp_on*0.78+(1-ramp_on)*vout_hold}
-+ 32.5u {ramp_on*0.78+(1-ramp_on)*vout_hold}
-+ 57.5u {ramp_on*0.72+(1-ramp_on)*vout_hold}
-+ 60u {ramp_on*0.72+(1-ramp_on)*vout_hold})
+* divider input, held, ramped up so that FB passes 0.486 to 0.514 V, held, ramped down
+* 1.8 mV of VOUT a strobe sets a search step of 1.2 mV at FB, and the mean of both trips
+* then carries 0.25 mV rms of quantization
+vvout voutsrc 0 pwl(0 {ramp_on*0.729+(1-ramp_on)*vout_hold}
++ 1.5u {ramp_on*0.729+(1-ramp_on)*vout_hold}
++ 7.333u {ramp_on*0.771+(1-ramp_on)*vout_hold}
++ 7.833u {ramp_on*0.771+(1-ramp_on)*vout_hold}
++ 13.667u {ramp_on*0.729+(1-ramp_on)*vout_hold}
++ 14u {ramp_on*0.729+(1-ramp_on)*vout_hold})
 * square wave added in the decision-time run, 1.5 mV of VOUT (1 mV at FB) either way
 vstep vout voutsrc pulse({-vout_step} {vout_step} 0 2n 2n 248n 500n)
 xdiv vout 0 vdd fb weald_fbdiv
@@ -41,19 +42,22 @@ xdut vdd 0 fb vref cc dec weald_cmp
 * one standard-cell input and its wire
 cdec dec 0 10f
 
-.tran 0.5n 59u 0 5n
+* the configuration's charge tolerance of 1e-12 leaves the femtofarad nodes without truncation
+* control, and one fast_hot sample in ten stopped with a time step too small at xdiv.enb
+.options chgtol=1e-14
+.tran 0.5n 13.9u 0 5n
 
 .control
 set num_threads=1
-save vdd vout fb vref cc dec i(vvdd)
+save vdd vout fb vref clk cc dec i(vvdd)
 run
 let half = 0.5*v(vdd)[0]
 
 * trip points, from the strobe that changed DEC
 * the pins are averaged over the period before that strobe, because the kickback ripple
 * on FB and on the filtered reference is common mode and only their means set the trip
-meas tran t_up when v(dec)=$&half fall=1 td=5u
-meas tran t_down when v(dec)=$&half rise=1 td=31.25u
+meas tran t_up when v(dec)=$&half fall=1 td=1.5u
+meas tran t_down when v(dec)=$&half rise=1 td=7.6u
 let strobe_up = 125n + 250n*floor((t_up - 125n)/250n)
 let strobe_down = 125n + 250n*floor((t_down - 125n)/250n)
 let before_up = strobe_up - 250n
@@ -73,35 +77,40 @@ meas tran vout_up find v(vout) at=$&strobe_up
 meas tran vout_down find v(vout) at=$&strobe_down
 let vout_trip = 0.5*(vout_up + vout_down)
 
-* power with DEC still, over 16 strobes before the search
-meas tran idd_hold avg i(vvdd) from=1u to=5u
+* power with DEC still, over the 4 strobes before the search
+meas tran idd_hold avg i(vvdd) from=0.5u to=1.5u
 let pwr_hold_uw = -1e6*idd_hold*v(vdd)[0]
 print pwr_hold_uw
 
 * decision time, with FB 1 mV either side of the mean trip so that DEC flips on every strobe
 * FB follows the steps through the divider capacitors while its mean stays at the trip
+* both gates start from the operating point and reach their kickback ripple only with the
+* 5 us time constant of the divider and the reference filter, so DEC is read after 7 us
 alterparam ramp_on = 0
 alterparam vout_hold = $&vout_trip
 alterparam vout_step = 1.5m
 reset
-tran 0.5n 3u 0 2n
+tran 0.5n 8u 0 2n
 let half = 0.5*v(vdd)[0]
-meas tran t_fall trig v(cc) val=$&half rise=9 targ v(dec) val=$&half fall=1 td=2.1u
-meas tran t_rise trig v(cc) val=$&half rise=10 targ v(dec) val=$&half rise=1 td=2.35u
-meas tran idd_flip avg i(vvdd) from=1u to=3u
-let t_decide_ns = 1e9*max(t_rise, t_fall)
-let pwr_uw = -1e6*idd_flip*v(vdd)[0]
-print t_decide_ns pwr_uw
-
-* time left from DEC settled to the falling edge of CC, where the controller samples it
 let lo = 0.1*v(vdd)[0]
 let hi = 0.9*v(vdd)[0]
-meas tran dec_low when v(dec)=$&lo fall=1 td=2.1u
-meas tran cc_end_low when v(cc)=$&half fall=1 td=2.1u
-meas tran dec_high when v(dec)=$&hi rise=1 td=2.35u
-meas tran cc_end_high when v(cc)=$&half fall=1 td=2.35u
-let dec_margin_ns = 1e9*min(cc_end_low - dec_low, cc_end_high - dec_high)
+
+* from the CLK edge to DEC settled, rising edges take DEC low and falling edges take it high
+meas tran t_fall trig v(clk) val=$&half rise=1 td=7.1u targ v(dec) val=$&lo fall=1 td=7.1u
+meas tran t_rise trig v(clk) val=$&half fall=1 td=7.3u targ v(dec) val=$&hi rise=1 td=7.3u
+let t_decide_ns = 1e9*max(t_rise, t_fall)
+print t_decide_ns
+
+* time left from DEC settled to the falling edge of CC
+meas tran cc_end_low when v(cc)=$&half fall=1 td=7.1u
+meas tran cc_end_high when v(cc)=$&half fall=1 td=7.3u
+let dec_margin_ns = 1e9*min(cc_end_low - 7.125u - t_fall, cc_end_high - 7.375u - t_rise)
 print dec_margin_ns
+
+* power with DEC flipping on every strobe, 4 MHz of strobes
+meas tran idd_flip avg i(vvdd) from=4u to=8u
+let pwr_uw = -1e6*idd_flip*v(vdd)[0]
+print pwr_uw
 .endc
 
 .end

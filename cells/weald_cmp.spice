@@ -2,29 +2,34 @@
 .subckt weald_cmp VDD VSS FB VREF CC DEC
 
 * reference filter
-* VREF sees the same 1.6 MOhm and 3.3 pF as FB does from weald_fbdiv, so the common-mode
-* kickback moves both gates alike and leaves no difference at the moment of decision
+* a copy of the FB network of weald_fbdiv, 1.6 MOhm with 1.0 pF at the gate and 2.2 pF
+* behind a switch, so that both gates take the strobe's kickback with the same waveform
+* the nmos stands in for the divider's enable pmos, and its width is set for zero offset
+* at tt, where 0.6 um left -1.1 mV and no switch at all +2.3 mV
 xrref VREF ref VSS rhigh w=0.5u l=122.8u b=3 m=1
-xcref ref VSS cap_cmim w=47.2u l=47.2u
+xcrb ref VSS cap_cmim w=25.8u l=25.8u
+xcrt ref reftop cap_cmim w=38.6u l=38.6u
+xmrsw reftop VDD VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 
 * clocked tail
-* small, because even a weak switch leaves the tail near VSS at the pair's few hundred nA
+* a small switch still takes the tail to VSS within 2 ns at the pair's few uA
 xmtail tail CC VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * input pair
-* 6 um2 gives 1.6 mV of threshold sigma per device, and the narrow channel keeps the pair
-* near weak inversion, where its gain over the latch threshold is highest
+* 6 um2 gives 1.6 mV of threshold sigma per device, and the long channel keeps the
+* current, and with it the precharge charge, near 2 uA a side
 xminf dfb FB tail VSS sg13_lv_nmos w=1u l=6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xminr dref ref tail VSS sg13_lv_nmos w=1u l=6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * integration capacitors
-* the pair's channel charge would otherwise pull dfb and dref down before the latch sees
-* their difference, and the latch nmos offset would reach the input at half its size
-xcdf dfb VSS cap_cmim w=1.8u l=1.8u
-xcdr dref VSS cap_cmim w=1.8u l=1.8u
+* 10 fF lets the pair integrate longer before the latch nmos turns on, which cut the
+* fast_hot sigma by a fifth against 5 fF and stays clear of the end of CC at slow_cold
+xcdf dfb VSS cap_cmim w=2.6u l=2.6u
+xcdr dref VSS cap_cmim w=2.6u l=2.6u
 
 * regenerative latch
-* the nmos offset reaches the input at about a third, so 2 um2 adds 1 mV of sigma
+* the nmos offset reaches the input at about a third
+* wider nmos cut the spread as well but gave the decision several mV of memory
 * the pmos offset reaches it at a tenth and they stay small to save power
 xmlnf outf outr dfb VSS sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmlnr outr outf dref VSS sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -58,6 +63,7 @@ xmrn2 decb DEC VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1
 
 * wiring
 cref ref VSS 5f
+creftop reftop VSS 2f
 ctail tail VSS 1f
 cdfb dfb VSS 1f
 cdref dref VSS 1f
