@@ -30,8 +30,9 @@ cout vout 0 500p
 * opens, so that PGOOD releases the controller as it would at the end of a cold start
 xhold vout vout_hold v_op=0.55 v_start=0.74 t_lift=0.4u t_open=0.5u
 
-* a charge tolerance of 1e-12 stops the standard cells at a clock edge
-.options chgtol=1e-14
+* a charge tolerance of 1e-12 stops the standard cells at a clock edge, and with KLU the
+* run stopped at the input node 2.2 us in, so this deck keeps the Sparse solver
+.options sparse chgtol=1e-14
 
 .include top_bench.spice
 
