@@ -42,11 +42,11 @@ set num_threads=1
 save v(vin) i(vmeter_in) v(vout) v(xdut.xcore.ta0) v(xdut.xcore.tb0)
 run
 
-* a window of whole pulse groups, from the fifth firing to the twenty-first, after the
+* a window of whole pulse groups, from the fifth firing to the thirteenth, after the
 * packets that follow PGOOD and the overshoot they leave
 let fired = v(xdut.xcore.ta0) + v(xdut.xcore.tb0)
 meas tran t_first when fired=0.35 rise=5
-meas tran t_last when fired=0.35 rise=21
+meas tran t_last when fired=0.35 rise=13
 let p_in = v(vin)*i(vmeter_in)
 meas tran e_in integ p_in from=$&t_first to=$&t_last
 meas tran vout_first find v(vout) at=$&t_first

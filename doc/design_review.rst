@@ -4,13 +4,12 @@ Design review
 The plan was reviewed before design work by reading and arithmetic only. Eleven findings
 (R1 to R11) were fixed in the architecture before any circuit was drawn, and four further
 cases (C1 to C4) came from a second reading of the plan. The first-cut circuit was then
-reviewed in turn, and its findings W1, W4, W5 and W7, which block every whole-circuit run,
-are repaired here; W2, W3, W6 and W8 to W13 belong to the corner work and are not in this
-table yet. The table keeps each failing case, its severity, the fix taken and the run that
-covers it. A result is given only where that run was made; every other entry says what is
-still to run. Figures are from the schematic with estimated wire loads. Whole-circuit
-figures come from `signoff sim signoff/weald.toml BENCH --corner tt` runs of the committed
-decks, one ngspice thread each.
+reviewed in turn, and its findings W1 to W13 follow the R and C rows. The table keeps each
+failing case, its severity, the fix taken and the run that covers it. A result is given only
+where that run was made; every other entry says what is still to run. Figures are from the
+schematic with estimated wire loads. Whole-circuit figures come from the CI run (`bash .ci/run`
+on a fresh clone, which runs `signoff run signoff/weald.toml`) or from the named
+`signoff sim signoff/weald.toml BENCH --corner CORNER` runs, one ngspice thread each.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +24,7 @@ decks, one ngspice thread each.
      - Cold-start ring on long channels runs at 5 to 10 kHz at slow_cold and 0.35 V, and the pump gives about 15 nA into 0.70 V
      - fatal
      - Ring and buffers short (0.35 um, where this kit's devices carry far more current than at 0.13 um), 30 fF MIM on each ring node, buffers sized for about 51 pF a phase
-     - ring at slow_cold and 0.35 V before the pump was sized: 289 kHz, 3.61 uS of frequency times stage capacitance against 2.5 uS. pump: 0.303 uA at slow_cold against 0.3 uA, every one of 30 mismatch samples starts
+     - ring at slow_cold and 0.35 V before the pump was sized: 289 kHz, 3.61 uS of frequency times stage capacitance against 2.5 uS. pump after the W8 revision: 0.510 uA at slow_cold against 0.3 uA, every one of 30 mismatch samples starts and sources 0.260 uA or more
    * - R2
      - Handoff on 200 pF: a one-unit first packet 0.5 to 1.5 periods after PGOOD lets VOUT fall through the falling trip
      - fatal
@@ -60,7 +59,7 @@ decks, one ngspice thread each.
      - Offset budget leaves no room for the 30-sample statistic
      - serious
      - 6 um2 input devices, reference filter matched to the divider against kickback
-     - cmp, 30 samples: mean -0.05, sigma 3.01 mV at tt; -0.12 and 2.82 mV at slow_cold; 0.00 and 3.97 mV at fast_hot, which meets the 12 mV row by 0.08 mV. A second seed is not run
+     - cmp, 30 samples after the W8 revision: mean -0.62, sigma 2.67 mV at tt; -1.17 and 2.65 mV at slow_cold; -0.56 and 3.13 mV at fast_hot. A second seed is not run
    * - R9
      - Clocking and logic power 2.5 times too low
      - serious
@@ -80,7 +79,7 @@ decks, one ngspice thread each.
      - Dark start at 0.60 V overshoots the 1.5 V rating because OV acts late
      - serious
      - OV tap of the string compensated with cap_cmim; the OV stage is still slow
-     - darkstart at fast_hot: OV at VOUT 1.196 V, VOUT peak 1.211 V, pump node 1.503 V. Still open, kept as the row darkstart_device_voltage and listed
+     - darkstart at fast_hot after the W6 fix: OV at VOUT 1.180 V, VOUT peak 1.188 V, pump node 1.308 V, which meets the row darkstart_device_voltage
    * - C2
      - A reference that comes after the first CLK edge makes every decision a skip and PGOOD cycles
      - serious
@@ -90,7 +89,7 @@ decks, one ngspice thread each.
      - The drawn slice has no bench or limit after extraction
      - serious
      - The slice testbench measures output resistance and input loss per firing in both ratios; its analog configuration comes with the layout
-     - slice on the schematic at tt: 4.79 kOhm and 64% (3:1, 0.32 V), 2.46 kOhm and 76% (2:1, 0.42 V). Not built on an extracted netlist yet, listed
+     - signoff/weald_slice.toml judges slice_rout_3to1_0v30 on the extracted slice: 4.91 kOhm at tt and 4.36 kOhm at fast_hot; missed at slow_cold, listed. The 2:1 ratio and input loss per firing are not judged on the extracted netlist yet
    * - C4
      - A dead ring or a signed model error can pass a one-sided row
      - serious
@@ -99,20 +98,65 @@ decks, one ngspice thread each.
    * - W1
      - No whole-circuit row can be measured: about 175 CPU s per simulated microsecond, and every step above 2 ns fails at the strobe timers
      - fatal
-     - Controller co-simulated from its RTL (Icarus through d_cosim, each output through a kit buffer on VOUT) in every whole-circuit testbench but noload; KLU and chgtol 1e-12; edge strobe from a delay line with no RC timer; slice cut from 62 to 35 transistors with no delay chain; slice groups scaled by a units parameter, because an instance multiplier left the kit's MIM capacitors at one unit; bridges with 1 ns input delays and 2 ns output ramps, and breakpoints every 3 ns for 45 ns after each CLK edge, which stopped the "timestep too small" failures at the strobe
-     - conv at tt, 3:1, 0.32 V, 20 uA, 4 us window: about 17 CPU s per simulated microsecond on a loaded machine (8 runs sharing 8 cores); fast_hot 16.7 s per us on a 6 us window. All eight conv points, chain and handoff at tt finish except as noted in the rows below
+     - Controller co-simulated from its RTL (Icarus through d_cosim, each output through a kit buffer on VOUT) in every whole-circuit testbench but noload; KLU and chgtol 1e-12; edge strobe from a delay line with no RC timer; slice cut to 25 transistors with its break-before-make from two rhigh timers; slice groups scaled by a units parameter; bridges with 1 ns input delays and 2 ns output ramps; breakpoints every 3 ns for 45 ns after each CLK edge; the controller's time precision at 1 ns, which ended the time-reversal errors of the Icarus bridge; rshunt 1e10 for the operating point. A looser reltol (5e-4) cut 29% of the iterations and was dropped, because it stopped runs at the strobe (doc/notes/top-solver-reltol.md)
+     - conv at tt, 3:1, 0.32 V, 20 uA, 6 us window: 16,235 Newton iterations against 17,745 with the 35-transistor slice, and 5.6 ms against 6.9 ms an iteration. CPU seconds per simulated microsecond in the CI run (eight runs on eight cores), conv at 20 uA: 14.6 at tt, 14.3 at slow_cold, 14.3 at fast_hot (12.7 to 16.6 over the runs), about 10 at 1 uA. Not met (target 6, limit 10). Runs still stop now and then with a time step too small at the end of the strobe (doc/notes/top-timestep-at-strobe-end.md)
+   * - W2
+     - Efficiency at 3:1, 0.32 V, 20 uA about 56% at tt and 54% at slow_cold by budget
+     - fatal
+     - Leaner slice with less gate charge, capacitor B's bottom plate on its less swinging node, stronger S6 drive from a coupling capacitor; the slice testbench now counts the group line
+     - slice, 3:1, 0.32 V, line drive counted: 65.9% at tt, 64.5% at slow_cold, 66.7% at fast_hot per firing, so 66% is met only at fast_hot. Fixed draw from VOUT at tt: clock generator 0.21 uW plus 0.44 uW of line charge, controller 0.99 uW, comparator 0.25 uW, so 0.7 uW is not met. conv efficiency in the CI run: 64.3, 62.9 and 62.2% at 3:1, 0.32 V and tt, slow_cold, fast_hot (met), 72.7 and 70.4% at 2:1, 0.42 V at slow_cold and fast_hot, no value at tt. The loss table is not written yet
+   * - W3
+     - No-load input power about 2.2 to 3 uW against 2 uW
+     - fatal
+     - noload runs the controller on transistors, starts under the falling trip so that PGOOD resets the flops, and is lifted through the rising trip by its bench source; KLU with the default charge tolerance
+     - noload at tt with the previous slice, pump and comparator: 2.13 uW over ten pulse groups. In the CI run the KLU run stopped at the input node 2.2 us in, and the testbench now keeps the Sparse solver. Not met; the controller's 0.99 uW is the largest part
    * - W4
      - FB sits at VOUT while PGOOD is low and takes about 5 us to reach two thirds of VOUT, so the first decisions after PGOOD are skips
      - fatal
      - Divider enabled by a PMOS at the top of the string, with the top compensation capacitor below the switch, so FB steps to two thirds of VOUT by charge sharing
-     - fbdiv with EN rising at VOUT = 0.715 V: FB within 0.22, 1.60 and 1.65 mV of two thirds of VOUT 100 ns after the edge at tt, slow_cold and fast_hot
+     - fbdiv with EN rising at VOUT = 0.715 V: FB within 0.22, 1.60 and 1.65 mV of two thirds of VOUT 100 ns after the edge at tt, slow_cold and fast_hot, and 1.61 to 1.72 mV at the five crossed corners. handoff in the CI run: tt and fast_hot stop with a time step too small at 33.0 and 17.0 us, after PGOOD and the first decision; at slow_cold the first decision comes 5.3 us in, but RUN does not rise within 70 us
    * - W5
      - Strobe timers fire 243 ns after the edge at slow_cold and the bank choice is taken inside the strobe
      - fatal
-     - CC from the CLK edge and a delay line of long-channel inverters; the controller takes the decision and the bank on the falling edge of CC, sets the enables of the bank that starts at that edge and clears the other bank's, and the clock generator gates each group line with its phase, so lines rise only after the strobe
-     - clkgen: CC falls 25.5, 37.7 and 21.1 ns after the edge at tt, slow_cold and fast_hot, no group line rises before CC falls, 22.9 ns or more between the banks. cmp with the strobe from weald_clkgen: DEC settled 10.5, 9.5 and 12.4 ns before CC falls at 1 mV, decision 22.7 ns after CC rises at slow_cold
+     - CC from the CLK edge and a delay line of long-channel inverters; the controller takes the decision and the bank on the falling edge of CC, and the clock generator gates each group line with its phase, so lines rise only after the strobe
+     - clkgen: CC falls 25.5, 37.7 and 21.1 ns after the edge at tt, slow_cold and fast_hot, and no group line rises before it; at the crossed corner ss_hot (ss, 70 C) CC falls 41.4 ns after the edge. cmp, 30 samples, 1 mV: DEC settled 14.8 to 16.3, 27.6 to 30.6 and 10.2 to 11.7 ns after the CLK edge at tt, slow_cold and fast_hot, at least 5.6 ns before CC falls
+   * - W6
+     - Dark start at full light overshoots the device rating
+     - serious
+     - Pump input fed through 10 kOhm of rhigh, which bounds its current at fast_hot
+     - darkstart at fast_hot: OV at 1.180 V, VOUT peak 1.188 V, top pump node 1.308 V against 1.5 V
    * - W7
      - The slow_cold conv start lost its initial condition through a failed operating point
      - serious
-     - VOUT held at its start by a source that a bench switch disconnects after two periods; unknown controller outputs driven low in the operating point
-     - conv at tt starts from its operating point with the precharge held. At slow_cold the operating point still fails (singular matrix at a slice's bottom plate or the ring's PHIB node) and a start ramped from 0 V ends in a time-reversal error of the Icarus bridge, so W7 is still open and listed
+     - VOUT held at its start by a source that a bench switch disconnects after two periods; rshunt 1e10 in the whole-circuit testbenches, without which dynamic gmin, true gmin and source stepping all fail at slow_cold (doc/notes/top-slow-cold-operating-point.md)
+     - conv at slow_cold, 3:1, 0.30 V, 20 uA (`signoff sim`, 25-transistor slice, previous pump and comparator): operating point by dynamic gmin stepping, 0.746 V, 8.3 mV, 62.5%. CI run: every conv run at slow_cold starts from its operating point and gives a figure (0.728 to 0.758 V)
+   * - W8
+     - pump_0v35 and cmp_offset met by under 1%
+     - serious
+     - Pump input switches bootstrapped from the other phase and wider output fingers; comparator reference network that copies the divider's switched top capacitor, which removed a 2 to 3 mV nominal offset
+     - pump at slow_cold: 0.510 uA against 0.3 uA, 30 mismatch samples 0.260 to 0.442 uA. cmp, 30 samples: -8.63 to 7.40, -9.13 to 6.79 and -9.95 to 8.82 mV at tt, slow_cold and fast_hot, so at least 17% of margin on 12 mV
+   * - W9
+     - The group lines were in no budget
+     - serious
+     - The slice testbench drives each group line through a copy of the clock generator's line driver from the unit's own output, with the line's wire load
+     - slice at tt, 3:1, 0.32 V: the line costs about 47 fC a firing, 4% of the packet; the per-firing figures of W2 include it
+   * - W10
+     - A co-simulated controller can hide a failing efficiency row
+     - serious
+     - Not made yet: the controller draws 0.99 uW at tt on the ctrl testbench, four times the 0.25 uW bound
+     - ctrl at the crossed corners: 0.84 to 1.41 uW. The two project rows are listed as pending
+   * - W11
+     - Before RUN at 0.60 V the pump swamps regulation
+     - serious
+     - STOP = (PGOOD and (RUN or DECIDED)) or OV in the controller
+     - conv at fast_hot, 2:1, 0.60 V, 1 and 20 uA, RUN low, and handoff at the same point (`make pump-beside`): all three stopped with a time step too small at 29.5, 26.8 and 16.5 us, so no peak was measured
+   * - W12
+     - CLK stopping with RUN high leaves VOUT with no source
+     - serious
+     - PGOOD falls at the falling trip, the controller resets and the ring restarts whatever RUN is; the radio drops its load with PGOOD
+     - clk_loss at tt (`make clk-loss`, on the circuit before this work's slice, pump and comparator changes): VOUT at least 0.574 V, PGOOD falls 81 us after CLK stops and returns 25.5 us later, and VOUT averages 0.755 V once CLK is back
+   * - W13
+     - The CI time budget did not close
+     - serious
+     - Run time taken down by design (W1); run limits of 30 minutes for conv, 40 for handoff and noload and 60 for chain
+     - CI run on a fresh clone of commit 3f05bb9: 454 CPU minutes (user) in 85 minutes on 8 cores, against 240. By run folder (one thread a run, eight at a time): 24 conv runs 272 minutes, 90 comparator samples 113, 36 pump runs 47, chain 29, three handoff runs 21 (two stopped early), noload 9 (stopped early), darkstart 1. Not met; the excess is the whole-circuit run time of W1 and the comparator's 30-sample search at three corners

@@ -2,7 +2,7 @@
 
 WEALD is a dual-range step-up harvester interface for a quartz-free sensor radio, in transistor-level IP on IHP SG13G2. It takes an on-chip photovoltaic cell at 0.30 to 0.60 V and delivers a regulated 0.75 V rail at up to 20 uA. The main stage is a series-parallel switched-capacitor converter that multiplies by 3 (RANGE high, 0.30 to 0.40 V) or by 2 (RANGE low, 0.40 to 0.60 V). It is split into sixteen unit slices in two interleaved banks of groups of 1, 1, 2 and 4 units. The output is compared on both edges of the 2 MHz run clock, and each decision fires between one and eight units of the next bank, as set by a gear that follows the load. A subthreshold ring and a four-stage charge pump start the rail from 0 V, and a power-good detector hands it to the radio.
 
-Every analog block is a hand-written transistor circuit on the kit's devices. The controller is synthesisable SystemVerilog, synthesised to the kit's standard cells and simulated as their transistors in its own testbench and in noload. In the other whole-circuit testbenches its RTL is co-simulated, with every output driving the analog blocks through a kit buffer on VOUT. The whole circuit regulates at the typical and fast corners but does not yet start at the slow corner; the corners, mismatch beyond the locked rows, layout and the model come next.
+Every analog block is a hand-written transistor circuit on the kit's devices. The controller is synthesisable SystemVerilog, synthesised to the kit's standard cells and simulated as their transistors in its own testbench and in noload. In the other whole-circuit testbenches its RTL is co-simulated, with every output driving the analog blocks through a kit buffer on VOUT. The unit slice is drawn by a klayout.db script and judged on its own extracted netlist; the whole-circuit testbenches still simulate its schematic. The model, the controller's own checks and flow, the datasheet and several corner cases are still open (signoff/pending).
 
 ## Block diagram
 
@@ -40,56 +40,78 @@ The radio must not draw more than the cold-start pump current before its first C
 | Block | File | Supply | Function |
 |---|---|---|---|
 | weald_ring | cells/weald_ring.spice | VIN | five-stage ring with STOP, 0.35 um devices, PHI and PHIB buffers |
-| weald_pump | cells/weald_pump.spice | VIN | four cross-coupled stages, 8 x 12.5 pF cap_cmim |
+| weald_pump | cells/weald_pump.spice | VIN | four cross-coupled stages, 8 x 12.1 pF cap_cmim, input switches bootstrapped from the other phase, 10 kOhm input resistor that bounds the dark-start peak |
 | weald_pgood | cells/weald_pgood.spice | VOUT | 20 MOhm rhigh string with switched taps and two trip stages, PGOOD and OV |
 | weald_fbdiv | cells/weald_fbdiv.spice | VOUT | rhigh 1:2 divider with 2.2 pF over 1.0 pF compensation, switched in at the top by PGOOD so that FB is two thirds of VOUT at once |
-| weald_cmp | cells/weald_cmp.spice | VOUT | StrongARM with 6 um2 NMOS pair, reference filter matched to the divider, SR latch |
+| weald_cmp | cells/weald_cmp.spice | VOUT | StrongARM with 6 um2 NMOS pair, reference network that copies the divider's switched top capacitor, SR latch |
 | weald_clkgen | cells/weald_clkgen.spice | VOUT | CLK buffer, CC strobe from each CLK edge through a delay line (no RC timer), group lines gated by the clock phase |
 | weald_ctrl | rtl/weald_ctrl.sv | VOUT | decision at the end of each strobe for the bank that starts at that edge, gear, RANGE and bank registers, STOP, reset from PGOOD |
-| weald_slice | cells/weald_slice.spice | VIN, VOUT | unit cell, two 12.5 pF cap_cmim, eight switches with bootstrapped drivers and break-before-make from the gate nodes, 35 transistors; the units parameter sizes a group |
+| weald_slice | cells/weald_slice.spice, layout/weald_slice.py | VIN, VOUT | unit cell, two 12.5 pF cap_cmim (each two 91.2 x 45.6 um halves), eight switches with bootstrapped drivers, break-before-make from two rhigh timers, 25 transistors; the units parameter sizes a group; drawn, 187.4 x 147.0 um |
 
 cells/weald.spice holds the top level weald and weald_core, which is everything but the controller. `make` synthesises the controller with Yosys onto the sg13g2 standard cells and writes build/weald_ctrl.spice, which the ctrl and noload testbenches simulate as the cells' transistors, and compiles the RTL with Icarus into build/weald_ctrl.vvp for the co-simulation (benches/ctrl_cosim.spice).
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads. The rows of the specification are judged by `signoff run signoff/weald.toml`, whose last line is the verdict: only SIGNOFF PASS is signed off. Unless a row says otherwise, the figures come from that run as made by `bash .ci/run` on a fresh clone of this work (the CI run), with the co-simulated controller in every whole-circuit row but noload. The CI run was stopped after 79 minutes, when every pump run, 22 of the 24 conv runs and 19 of the 90 comparator samples had finished, noload had run for 25 CPU minutes without a figure, and chain and handoff had not started; its circuits and testbenches are those of this commit, and only run limits and the pending list changed after it. Where the CI run gave no figure, the Run column names the `signoff sim signoff/weald.toml BENCH --corner CORNER` run that did.
+Every figure below is from the schematic with estimated wire loads unless it says extracted. The rows of the specification are judged by `signoff run signoff/weald.toml`, whose last line is the verdict: only SIGNOFF PASS is signed off. Unless a row says otherwise, the figures come from that run as made by `bash .ci/run` on a fresh clone of commit 3f05bb9 (the CI run), with the co-simulated controller in every whole-circuit row but noload. After that commit only the noload testbench's solver, a planted pump fault, the pending list and documents changed. The worst corner is named for each row.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| vout_3to1_0v30_20ua | 0.70 to 0.80 V | 0.752 V at tt, 0.754 V at fast_hot; no value at slow_cold | conv, CI run |
-| vout_2to1_0v40_20ua | 0.70 to 0.80 V | 0.738 V at tt, 0.743 V at fast_hot; no value at slow_cold | conv, CI run |
-| vout_3to1_0v40_1ua | 0.70 to 0.80 V | no value: time step too small at 54.0 us (tt) and 10.0 us (fast_hot) | conv, CI run |
-| vout_2to1_0v60_1ua | 0.70 to 0.80 V | 0.767 V at tt and fast_hot; no value at slow_cold | conv, CI run |
-| ripple_3to1_20ua | at most 40 mV | 21.1 and 33.2 mV at tt (0.30 and 0.40 V), 22.9 mV at fast_hot and 0.30 V | conv, CI run |
-| ripple_2to1_20ua | at most 40 mV | 11.6 and 29.1 mV at tt (0.40 and 0.60 V), 11.5 and 31.9 mV at fast_hot | conv, CI run |
-| eff_3to1_0v32 | at least 60% | 62.4% at tt; fast_hot stops at 28 us | conv, CI run |
-| eff_2to1_0v42 | at least 60% | 71.9% at tt, 68.8% at fast_hot | conv, CI run |
-| eff_3to1_0v32_stretch | at least 70% at tt | 62.4%, not met | conv, CI run |
-| chain_from_dead | 0.70 to 0.80 V at tt | 0.772 V; PGOOD first at 55.6 us, RUN at 65.4 us, VOUT at least 0.719 V after PGOOD; PGOOD falls to 0 V once within 50 ns of its first rise | chain, tt, `signoff sim` |
-| handoff | 0.70 to 0.80 V | 0.756 V at fast_hot (PGOOD at 3.7 us, VOUT at least 0.720 V after it); no value at tt (time reversal in the Icarus bridge at 10.4 us) or slow_cold (time step too small at 5.1 us) | handoff, `signoff sim` |
-| noload_input_power | at most 2 uW at tt | no value yet | noload |
-| pump_0v35 | at least 0.3 uA | 2.27 uA at tt, 0.301 uA at slow_cold, 9.33 uA at fast_hot | pump, CI run |
-| ring_start | above 0 kHz | 2468 kHz at tt, 289 kHz at slow_cold, 10.5 MHz at fast_hot | pump, CI run |
-| pump_0v30_stretch | above 0 uA | 0.499 uA at tt, 3.32 uA at fast_hot; slow_cold stops with a time step too small | pump, CI run |
-| start_mismatch_ring, start_mismatch_pump | above 0, 30 samples | 245 to 466 kHz and 0.037 to 0.190 uA | pump, slow_cold, CI run |
-| cmp_offset | within 12 mV at 3 sigma | -4.0 to 8.9 mV at tt (19 finished samples of the CI run); -7.8 to 13.4 mV at fast_hot (28 samples), and 7 fast_hot samples find no DEC flip in the decision-time step, not met | cmp, CI run and `signoff sim` at fast_hot |
-| darkstart_device_voltage (own row) | at most 1.5 V at fast_hot | 1.498 V | darkstart, fast_hot, `signoff sim` |
+| vout_3to1_0v30_20ua | 0.70 to 0.80 V | 0.746 V at slow_cold, 0.748 V at tt; no value at fast_hot (time step too small at 17.78 us) | conv, CI run |
+| vout_2to1_0v40_20ua | 0.70 to 0.80 V | 0.728 V at slow_cold, 0.738 V at tt, 0.743 V at fast_hot | conv, CI run |
+| vout_3to1_0v40_1ua | 0.70 to 0.80 V | 0.753 V at slow_cold, 0.755 V at tt, 0.754 V at fast_hot | conv, CI run |
+| vout_2to1_0v60_1ua | 0.70 to 0.80 V | 0.764 V at tt, 0.758 V at slow_cold, 0.764 V at fast_hot | conv, CI run |
+| ripple_3to1_20ua | at most 40 mV | 29.5 mV at fast_hot and 0.40 V, 27.6 mV at slow_cold and 0.40 V, 19.0 mV at tt; no value at fast_hot and 0.30 V | conv, CI run |
+| ripple_2to1_20ua | at most 40 mV | 32.8 mV at slow_cold and 0.60 V, 30.5 mV at fast_hot, 27.6 mV at tt | conv, CI run |
+| eff_3to1_0v32 | at least 60% | 62.2% at fast_hot, 62.9% at slow_cold, 64.3% at tt | conv, CI run |
+| eff_2to1_0v42 | at least 60% | 70.4% at fast_hot, 72.7% at slow_cold; no value at tt (time step too small at 3.02 us) | conv, CI run |
+| eff_3to1_0v32_stretch | at least 70% at tt | 64.3%, not met | conv, CI run |
+| chain_from_dead | 0.70 to 0.80 V at tt | 0.767 V; PGOOD first at 34.6 us, RUN at 43.8 us, VOUT at least 0.708 V after PGOOD | chain, CI run |
+| handoff | 0.70 to 0.80 V | no value at any corner: tt and fast_hot stop with a time step too small at 33.0 and 17.0 us (fast_hot: VOUT 0.696 to 0.876 V after PGOOD); at slow_cold RUN does not rise within the 70 us | handoff, CI run |
+| noload_input_power | at most 2 uW at tt | no value in the CI run (the KLU run stopped at 2.2 us; the testbench now keeps the Sparse solver); 2.13 uW over ten pulse groups in a separate ngspice run of the noload deck with KLU, before this work's slice, pump and comparator changes; not met | noload |
+| pump_0v35 | at least 0.3 uA | 0.510 uA at slow_cold, 4.52 uA at tt, 19.7 uA at fast_hot | pump, CI run |
+| ring_start | above 0 kHz | 289 kHz at slow_cold, 2463 kHz at tt, 10.5 MHz at fast_hot | pump, CI run |
+| pump_0v30_stretch | above 0 uA | 0.089 uA at slow_cold, 1.14 uA at tt, 8.26 uA at fast_hot | pump, CI run |
+| start_mismatch_ring, start_mismatch_pump | above 0, 30 samples | 254.6 to 400.2 kHz and 0.260 to 0.442 uA | pump, slow_cold, CI run |
+| cmp_offset | within 12 mV at 3 sigma | -9.95 to 8.82 mV at fast_hot, -9.13 to 6.79 mV at slow_cold, -8.63 to 7.40 mV at tt (30 samples each) | cmp, CI run |
+| darkstart_device_voltage (own row) | at most 1.5 V at fast_hot | 1.308 V | darkstart, CI run |
+| slice_rout_3to1_0v30 (signoff/weald_slice.toml) | at most 7 kOhm, extracted | 4.91 kOhm at tt and 4.36 kOhm at fast_hot; missed at slow_cold (negative slope, 11.3 kOhm on the schematic) | slice, extracted, CI run |
 | model, controller and flow rows | as locked | not built | |
 
-A slow_cold conv run does not start: its operating point fails, and a start ramped from 0 V ends in a time-reversal error of the Icarus bridge. Every whole-circuit row is therefore open at slow_cold, and the corners are the next work.
+Two of the 24 conv runs stopped with "timestep too small, cause unrecorded" about 25 ns after a CLK edge, where the strobe ends; the cause is not found (doc/notes/top-timestep-at-strobe-end.md), and their rows stay open at that corner. The whole-circuit testbenches simulate the slice schematic, because the extracted slice has no units parameter for the 2- and 4-unit groups.
 
-The co-simulated whole circuit costs about 15 to 20 CPU seconds per simulated microsecond in steady regulation at tt and fast_hot (a conv run of 54 us takes 15 to 20 CPU minutes in the CI run, and a 6 us window at fast_hot took 100 s on a loaded machine), against a target of 6 and a limit of 10. The figure at slow_cold is not measured, because the run does not reach regulation.
+CPU time of the co-simulated whole circuit, from the CI run (eight runs sharing eight cores, one thread each): a 54.2 us conv run at 20 uA took 11.5 to 15.0 minutes, 14.6, 14.3 and 14.3 s per simulated microsecond on average at tt, slow_cold and fast_hot, and a run at 1 uA about 10 s per microsecond. The target is 6 CPU seconds per simulated microsecond and the limit 10, so neither is met.
+
+### Drawn slice
+
+![weald_slice layout](doc/weald_slice_layout.png)
+
+layout/weald_slice.py places the kit's PCells and draws the slice in 187.4 by 147.0 um; `make layout` writes build/gds/weald_slice.gds. signoff/weald_slice.toml finds no DRC violation, extracts 428.7 fF of wiring, and catches the planted layout fault (bootstrap capacitor tabs under the TopMetal1 minimum width). LVS is open, because the schematic still carries its estimated wire loads as ideal capacitors.
+
+### Crossed corners
+
+`make crossed` runs each block's testbench at five corners crossed against the locked ones: ss at 70 C (ss_hot), ff at 0 C (ff_cold), ff with vdd at 0.70 V (ff_low), ff with worst-case passives (ff_wcs) and ss with best-case passives (ss_bcs). Figures from one such run per block (the comparator was not run there):
+
+| Block | Figure at ss_hot, ff_cold, ff_low, ff_wcs, ss_bcs | Outcome |
+|---|---|---|
+| weald_ring | starts at every corner; 539 kHz, 42 MHz, 45 MHz, 45 MHz and 63 kHz at the corner's input (0.30 V for ss, 0.60 V for ff) | works |
+| weald_pump | 2.98, 9.17, 19.7, 18.6 and 0.508 uA into 0.70 V at 0.35 V | meets 0.3 uA |
+| weald_pgood | rising trip 0.699, 0.721, 0.710, 0.717 and 0.687 V, falling 0.563, 0.584, 0.590, 0.587 and 0.513 V, OV rising 0.945 to 1.032 V | inside the trip budget |
+| weald_fbdiv | FB within 1.61 to 1.72 mV of two thirds of VOUT 100 ns after EN rises | meets 5 mV |
+| weald_clkgen | CC ends 41.4, 17.2, 25.5, 21.1 and 37.7 ns after the edge; no group line rises early | CC ends past 40 ns at ss_hot |
+| weald_ctrl | unit sequence 4, 5, 6, 7, skip, 7, skip, skip at every corner; 0.84 to 1.41 uW | over the 0.25 uW budget everywhere |
+| weald_slice | 6.67, 4.36, 5.52, 4.31 and 10.46 kOhm (3:1 at the corner's input) | misses 7 kOhm at ss_bcs, as at slow_cold |
 
 Block testbenches with no locked row, from `signoff sim signoff/weald.toml BENCH --corner CORNER`:
 
 | Block | Figure | Run |
 |---|---|---|
-| weald_slice | 4.90 kOhm for 16 units and 66.9% per firing (3:1, 0.32 V); 2.47 kOhm and 78.3% (2:1, 0.42 V); 6.47 kOhm and 65.2% at slow_cold (3:1, 0.30 V); 35 transistors | slice, tt and slow_cold |
+| weald_slice | 4.81 kOhm for 16 units and 65.9% per firing with the group line counted (3:1, 0.32 V, tt); 64.5% at slow_cold and 66.7% at fast_hot; 25 transistors | slice, each corner |
 | weald_clkgen | CC from 1.8 to 25.5 ns after each edge at tt, ending 37.7 ns after it at slow_cold; 0.21 uW plus 0.44 uW of line charge at tt; 62 transistors | clkgen, each corner |
-| weald_cmp | DEC settled 10.5, 9.5 and 12.4 ns before CC falls at 1 mV (tt, slow_cold, fast_hot); 0.24 uW at tt | cmp, each corner |
+| weald_cmp | DEC settled 14.8 to 16.3, 27.6 to 30.6 and 10.2 to 11.7 ns after the CLK edge at 1 mV (tt, slow_cold, fast_hot); 0.25 uW at tt with DEC flipping every strobe | cmp, CI run |
 | weald_fbdiv | FB within 1.65 mV of two thirds of VOUT 100 ns after EN rises at 0.715 V, every corner | fbdiv, each corner |
 | weald_pgood | PGOOD 0.715 V rising, 0.577 V falling, OV 0.988 V at tt; 0.686 and 0.513 V at slow_cold | pgood, tt and slow_cold |
 | weald_ctrl | units per decision 4, 5, 6, 7, skip, 7, skip, skip for the test pattern; 0.99 uW at tt | ctrl, tt |
+| CLK loss | CLK stopped 200 us with RUN high at tt: VOUT at least 0.574 V, PGOOD falls after 81 us and returns 25.5 us later, 0.755 V once CLK is back (circuit before this work's slice, pump and comparator changes) | clk_loss, tt |
 
 The open items, with their figures and reasons, are listed in signoff/pending, which CI prints. Design failures met on the way and their fixes are in doc/notes/, and the design review is in doc/design_review.rst.
 
@@ -100,9 +122,11 @@ make setup && make conv
 make test
 ```
 
-The first command installs the meter's Python packages and runs one typical conv point (3:1, 0.32 V, 20 uA, 54 us of simulated time), which takes about 15 CPU minutes. The second runs the meter's tests with pytest and then `signoff run signoff/weald.toml`. One bench at one corner is run by `make bench BENCH=pump CORNER=slow_cold`, with `AT=vin=0.40` to set a parameter.
+The first command installs the meter's Python packages and runs one typical conv point (3:1, 0.32 V, 20 uA, 54 us of simulated time), which takes about 15 CPU minutes. The second runs the meter's tests with pytest, draws the slice (`make layout`), and runs `signoff run signoff/weald.toml` and `signoff run signoff/weald_slice.toml`. One bench at one corner is run by `make bench BENCH=pump CORNER=slow_cold`, with `AT=vin=0.40` to set a parameter.
 
-Required tools: `signoff`, the project's sign-off command, whose last line decides (only SIGNOFF PASS is signed off); ngspice 45 with XSPICE and its Icarus co-simulation library; Icarus Verilog; Yosys with read_slang; the IHP SG13G2 PDK under `$PDK_ROOT`; Python 3 with numpy, scipy and pytest. `bash .ci/run` installs what the machine lacks and runs the tests.
+Cases outside CI have their own targets: `make crossed` runs each block's testbench at the crossed corners of scripts/crossed.toml, `make clk-loss` stops CLK for 200 us with RUN high, and `make pump-beside` runs conv at 2:1, 0.60 V and fast_hot with RUN held low, and handoff at the same point.
+
+Required tools: `signoff`, the project's sign-off command, whose last line decides (only SIGNOFF PASS is signed off); ngspice 45 with XSPICE and its Icarus co-simulation library; Icarus Verilog; Yosys with read_slang; KLayout with the kit's PCells; the IHP SG13G2 PDK under `$PDK_ROOT`; Python 3 with numpy, scipy and pytest. `bash .ci/run` installs what the machine lacks and runs the tests.
 
 ## Efficiency meter
 
