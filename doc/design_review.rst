@@ -109,7 +109,7 @@ on a fresh clone, which runs `signoff run signoff/weald.toml`) or from the named
      - No-load input power about 2.2 to 3 uW against 2 uW
      - fatal
      - noload runs the controller on transistors, starts under the falling trip so that PGOOD resets the flops, and is lifted through the rising trip by its bench source; KLU with the default charge tolerance
-     - noload at tt with the previous slice, pump and comparator: 2.13 uW over ten pulse groups. In the CI run the KLU run stopped at the input node 2.2 us in, and the testbench now keeps the Sparse solver. Not met; the controller's 0.99 uW is the largest part
+     - noload at tt (`signoff sim`, final testbench): 2.24 uW over eight pulse groups, VOUT 0.7495 V at both ends of the window; 2.13 uW with the previous slice, pump and comparator. In the CI run the KLU deck stopped at the input node 2.2 us in, so the testbench keeps the Sparse solver. Not met; the controller's 0.99 uW is the largest part
    * - W4
      - FB sits at VOUT while PGOOD is low and takes about 5 us to reach two thirds of VOUT, so the first decisions after PGOOD are skips
      - fatal

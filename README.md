@@ -52,7 +52,7 @@ cells/weald.spice holds the top level weald and weald_core, which is everything 
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads unless it says extracted. The rows of the specification are judged by `signoff run signoff/weald.toml`, whose last line is the verdict: only SIGNOFF PASS is signed off. Unless a row says otherwise, the figures come from that run as made by `bash .ci/run` on a fresh clone of commit 3f05bb9 (the CI run), with the co-simulated controller in every whole-circuit row but noload. After that commit only the noload testbench's solver, a planted pump fault, the pending list and documents changed. The worst corner is named for each row.
+Every figure below is from the schematic with estimated wire loads unless it says extracted. The rows of the specification are judged by `signoff run signoff/weald.toml`, whose last line is the verdict: only SIGNOFF PASS is signed off. Unless a row says otherwise, the figures come from that run as made by `bash .ci/run` on a fresh clone of commit 3f05bb9 (the CI run), with the co-simulated controller in every whole-circuit row but noload. After that commit only the noload testbench's solver and window, a planted pump fault, the pending list and documents changed. The worst corner is named for each row.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -67,7 +67,7 @@ Every figure below is from the schematic with estimated wire loads unless it say
 | eff_3to1_0v32_stretch | at least 70% at tt | 64.3%, not met | conv, CI run |
 | chain_from_dead | 0.70 to 0.80 V at tt | 0.767 V; PGOOD first at 34.6 us, RUN at 43.8 us, VOUT at least 0.708 V after PGOOD | chain, CI run |
 | handoff | 0.70 to 0.80 V | no value at any corner: tt and fast_hot stop with a time step too small at 33.0 and 17.0 us (fast_hot: VOUT 0.696 to 0.876 V after PGOOD); at slow_cold RUN does not rise within the 70 us | handoff, CI run |
-| noload_input_power | at most 2 uW at tt | no value in the CI run (the KLU run stopped at 2.2 us; the testbench now keeps the Sparse solver); 2.13 uW over ten pulse groups in a separate ngspice run of the noload deck with KLU, before this work's slice, pump and comparator changes; not met | noload |
+| noload_input_power | at most 2 uW at tt | 2.24 uW over eight pulse groups, not met (the CI run's deck with KLU stopped at 2.2 us; the final deck keeps the Sparse solver) | noload, tt, `signoff sim` |
 | pump_0v35 | at least 0.3 uA | 0.510 uA at slow_cold, 4.52 uA at tt, 19.7 uA at fast_hot | pump, CI run |
 | ring_start | above 0 kHz | 289 kHz at slow_cold, 2463 kHz at tt, 10.5 MHz at fast_hot | pump, CI run |
 | pump_0v30_stretch | above 0 uA | 0.089 uA at slow_cold, 1.14 uA at tt, 8.26 uA at fast_hot | pump, CI run |
