@@ -46,7 +46,6 @@ ct1 t1 0 60f
 ct2 t2 0 60f
 ct3 t3 0 60f
 
-
 * the operating point of a unit at rest leaves its boosted nodes with almost no
 * conductance at slow_cold, so every node gets 10 GOhm to ground
 .options rshunt=1e10

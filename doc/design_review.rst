@@ -104,7 +104,7 @@ on a fresh clone, which runs `signoff run signoff/weald.toml`) or from the named
      - Efficiency at 3:1, 0.32 V, 20 uA about 56% at tt and 54% at slow_cold by budget
      - fatal
      - Leaner slice with less gate charge, capacitor B's bottom plate on its less swinging node, stronger S6 drive from a coupling capacitor; the slice testbench now counts the group line
-     - slice, 3:1, 0.32 V, line drive counted: 65.9% at tt, 64.5% at slow_cold, 66.7% at fast_hot per firing, so 66% is met only at fast_hot. Fixed draw from VOUT at tt: clock generator 0.21 uW plus 0.44 uW of line charge, controller 0.99 uW, comparator 0.25 uW, so 0.7 uW is not met. conv efficiency in the CI run: 64.3, 62.9 and 62.2% at 3:1, 0.32 V and tt, slow_cold, fast_hot (met), 72.7 and 70.4% at 2:1, 0.42 V at slow_cold and fast_hot, no value at tt. The loss table is not written yet
+     - slice, 3:1, 0.32 V, line drive counted, outputs held at 0.70 to 0.80 V: 65.9% at tt, 64.5% at slow_cold, 66.7% at fast_hot per firing, so 66% is met only at fast_hot. With the outputs at the corner's vdd (the testbench now in use) slow_cold gives 63.7% at 0.30 V; fast_hot was not rerun on the schematic. Fixed draw from VOUT at tt: clock generator 0.21 uW plus 0.44 uW of line charge, controller 0.99 uW, comparator 0.25 uW, so 0.7 uW is not met. conv efficiency in the CI run: 64.3, 62.9 and 62.2% at 3:1, 0.32 V and tt, slow_cold, fast_hot (met), 72.7 and 70.4% at 2:1, 0.42 V at slow_cold and fast_hot, no value at tt. The loss table is not written yet
    * - W3
      - No-load input power about 2.2 to 3 uW against 2 uW
      - fatal

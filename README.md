@@ -105,7 +105,7 @@ Block testbenches with no locked row, from `signoff sim signoff/weald.toml BENCH
 
 | Block | Figure | Run |
 |---|---|---|
-| weald_slice | 4.81 kOhm for 16 units and 65.9% per firing with the group line counted (3:1, 0.32 V, tt); 64.5% at slow_cold and 66.7% at fast_hot; 25 transistors | slice, each corner |
+| weald_slice | 4.81 kOhm for 16 units and 65.9% per firing with the group line counted (3:1, 0.32 V, tt, outputs held at 0.70, 0.75 and 0.80 V); 63.7% and 11.3 kOhm at slow_cold (3:1, 0.30 V) with the outputs held at its vdd of 0.70 V and 50 mV either side; 64.5% at slow_cold and 66.7% at fast_hot (3:1, 0.32 V) with the outputs at 0.70 to 0.80 V, before the testbench followed vdd; 25 transistors | slice, `signoff sim` at each corner |
 | weald_clkgen | CC from 1.8 to 25.5 ns after each edge at tt, ending 37.7 ns after it at slow_cold; 0.21 uW plus 0.44 uW of line charge at tt; 62 transistors | clkgen, each corner |
 | weald_cmp | DEC settled 14.8 to 16.3, 27.6 to 30.6 and 10.2 to 11.7 ns after the CLK edge at 1 mV (tt, slow_cold, fast_hot); 0.25 uW at tt with DEC flipping every strobe | cmp, CI run |
 | weald_fbdiv | FB within 1.65 mV of two thirds of VOUT 100 ns after EN rises at 0.715 V, every corner | fbdiv, each corner |
