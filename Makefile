@@ -8,7 +8,7 @@ CORNER ?= tt
 export TMPDIR := /tmp
 export TERM ?= xterm
 
-.PHONY: all setup ctrl layout test pytest signoff conv bench clk-loss pump-beside crossed clean
+.PHONY: all setup ctrl layout test pytest signoff conv bench clk-loss pump-beside crossed cmp-decide clean
 
 all: ctrl
 
@@ -62,6 +62,11 @@ clk-loss: ctrl
 pump-beside: ctrl
 	signoff sim $(CONFIG) conv --corner fast_hot --at ratio=2 --at vin=0.60 --at load_ua=1,20 --at run_level=0 -j 2 --out build/signoff/pump_beside_conv
 	signoff sim $(CONFIG) handoff --corner fast_hot --at ratio=2 --at vin=0.60 -j 1 --out build/signoff/pump_beside_handoff
+
+# comparator decision time and power with DEC flipping (design review W5), at the locked corners
+CMP_SAMPLES ?= 30
+cmp-decide:
+	signoff sim $(CONFIG) cmp --corner tt,slow_cold,fast_hot --samples $(CMP_SAMPLES) --at decide=1 -j 4 --out build/signoff/cmp_decide
 
 # each block's shortest testbench at corners crossed against the locked ones
 CROSSED := ss_hot,ff_cold,ff_low,ff_wcs,ss_bcs

@@ -1,6 +1,10 @@
 weald_cmp offset search through the feedback divider
 
 .param ramp_on=1 vout_hold=0.75 vout_step=0
+* decide=1 adds the decision-time run (make cmp-decide); the offset row runs without it, since
+* its 90 samples in CI would spend a third of their time on figures that no row judges
+.param decide=0
+.csparam decide={decide}
 
 * supply
 vvdd vdd 0 {vdd}
@@ -82,6 +86,7 @@ meas tran idd_hold avg i(vvdd) from=0.5u to=1.5u
 let pwr_hold_uw = -1e6*idd_hold*v(vdd)[0]
 print pwr_hold_uw
 
+if decide > 0.5
 * decision time, with FB 1 mV either side of the mean trip so that DEC flips on every strobe
 * FB follows the steps through the divider capacitors while its mean stays at the trip
 * both gates start from the operating point and reach their kickback ripple only with the
@@ -111,6 +116,7 @@ print dec_margin_ns
 meas tran idd_flip avg i(vvdd) from=4u to=8u
 let pwr_uw = -1e6*idd_flip*v(vdd)[0]
 print pwr_uw
+end
 .endc
 
 .end
