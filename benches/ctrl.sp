@@ -44,7 +44,8 @@ meas tran units_b4 find unitsb at=1990n
 meas tran units_a4 find unitsa at=2240n
 meas tran stop_after find v(stop) at=1800n
 meas tran i_avg avg i(vmeter) from=1u to=3u
-let p_uw = i_avg*{vdd}*1e6
+* a brace parameter in the control section reads as the node vdd, so take its first sample
+let p_uw = i_avg*v(vdd)[0]*1e6
 echo "p_uw = $&p_uw"
 .endc
 .end
