@@ -39,16 +39,18 @@ cradio pgood 0 50f
 * load, 200 pF for cold start
 vmeter_out vout vout_load 0
 cout vout_load 0 200p
-bload vout_load 0 i={load_ua*1u}*0.5*(1+tanh((v(pgood)-0.35)/0.01))
+* a radio that boots from PGOOD draws its load only once its clock runs
+bload vout_load 0 i={load_ua*1u}*0.5*(1+tanh((({radio_boot} > 0.5 ? v(clkboot) : v(pgood))-0.35)/0.01))
 
 * The operating point is taken at 0.30 V, under every trip, because at the start level the
 * power-good and OV stages have two solutions and the operating point can pick OV high. The
-* source then lifts VOUT to its start and opens at 0.3 us.
-xhold vout_load vout_hold v_op=0.30 v_start={vstart} t_lift=0.25u t_open=0.3u
+* source then lifts VOUT to its start at 0.1 V/us, as fast as the pump lifts 200 pF at full
+* light, and opens at 4.1 us. A lift in 0.2 us took PGOOD high for 0.23 us on the way.
+xhold vout_load vout_hold v_op=0.30 v_start={vstart} t_lift=4u t_open=4.1u
 
 .include top_bench.spice
 
-.tran 10n 70u
+.tran 10n 72u
 .control
 set num_threads=1
 save v(vout) v(pgood) v(run) v(clk) v(vref) v(xdut.stop)

@@ -5,6 +5,12 @@
 * 0.1 nA a node.
 .options rshunt=1e10
 
+* junction conductance
+* With the default gmin of 1e-12 a few runs in thirty stopped with a time step too small just
+* after a CLK edge, and KLU's reused pivots are the suspect. 1e-10 ran those runs through and
+* leaks under 0.1 nA a junction.
+.options gmin=1e-10
+
 * breakpoints every 3 ns for 45 ns after each CLK edge
 * The comparator regenerates inside one step when the step grows over the strobe, because a
 * charge tolerance of 1e-12 lets its femtofarad nodes take any step, and the run then stops with

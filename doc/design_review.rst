@@ -143,8 +143,8 @@ on a fresh clone, which runs `signoff run signoff/weald.toml`) or from the named
    * - W10
      - A co-simulated controller can hide a failing efficiency row
      - serious
-     - Not made yet: the controller draws 0.99 uW at tt on the ctrl testbench, four times the 0.25 uW bound
-     - ctrl at the crossed corners: 0.84 to 1.41 uW. The two project rows are listed as pending
+     - Controller with eight flops and one latch in place of sixteen flops: each bank keeps only its own last decision and its enables are that flop ANDed with the gear, every register is clocked only when its input differs from its value, and the gear's clock enable is held in a latch through the strobe (doc/notes/ctrl-clock-gating.md). A latch-only version was dropped for a reset race at PGOOD (doc/notes/ctrl-latch-reset-race.md). The two project rows wait for a controller within the bound
+     - ctrl (`signoff sim`, each corner): 0.626 uW at tt, 0.530 at slow_cold, 0.923 at fast_hot, against 0.995, 0.841 and 1.406 uW before, with the same units at every sample; RTL equivalence with the previous controller over 1.6 million compared outputs in Icarus, and the netlist with the kit's cell models equivalent with no unknown output after reset. Not met (0.25 uW); the two project rows stay pending
    * - W11
      - Before RUN at 0.60 V the pump swamps regulation
      - serious

@@ -5,3 +5,9 @@ Whole-circuit runs still stop now and then with "timestep too small, cause unrec
 The following were tried on a 10.8 us conv run at tt (3:1, 0.32 V, 20 uA, reltol 5e-4) that stopped at 10.76 us every time, and each only moved the stop to another edge: input bridges with 0.7 and 2 ns delays, a co-simulation output delay of 1.3 and 2 ns, input bridges with a band from 0.30 to 0.45 V, and an iteration limit of 40 per step. At reltol 1e-4 the same conv point runs its 54 us through. A full dump at the stop showed the clock generator's delay line and the comparator's latch nodes moving, and no node forced by a source, so the cause is not found.
 
 The testbenches keep reltol 1e-4 and the breakpoints every 3 ns for 45 ns after each edge. A run that stops this way gives no figure, and its row stays on the pending list with the time of the stop.
+
+The two runs that stopped in the CI run of commit 3f05bb9 were rerun from their run folders with one solver change each. tt, 2:1, 0.42 V, 20 uA stopped at 3.02 us again with the deck unchanged, and ran its 54.2 us through with the Sparse solver (693 CPU s), with gmin 1e-10 (671 s) and with trapezoidal integration (549 s). fast_hot, 3:1, 0.30 V, 20 uA ran through with the Sparse solver (768 s) and with gmin 1e-10 (743 s), and stopped at 25.27 us with trapezoidal integration. On a 3.1 us window of the first run, chgtol 1e-13 and 1e-14 also ran through, at 2.2 and 3.2 times the CPU time, and itl4 100 stopped at the same 3.02 us.
+
+A dump of every node at the first stop showed the step growing to 1.56 ns over the switching of the clock generator's sharpeners (d4 to CC), one more step of 0.16 ns accepted, and the next failing at every size down to the minimum. Since the stops also come without the co-simulation (the noload testbench on KLU stopped at the input node) and the Sparse solver runs both cases through, KLU's reuse of its pivot order from step to step is the likeliest cause. The whole-circuit testbenches now set gmin to 1e-10, which keeps KLU, leaks under 0.1 nA a junction and was the faster of the two repairs. Two runs are a small sample, so the next CI run is the real test.
+
+gmin 1e-10 and the Sparse solver gave the same figures to four digits (efficiency 62.568 and 73.250%, VOUT within 0.01 mV), so the conductance does not move the result. Trapezoidal integration with gmin 1e-10 ran both conv cases through in 585 and 519 CPU s, a fifth less than gear, with VOUT within 0.1 mV and efficiency 0.3 and 0.05 points higher. It then stopped two of three handoff runs (tt at 34.27 us, slow_cold at 9.30 us) and conv at fast_hot, 2:1, 0.60 V, 20 uA with RUN held low (26.77 us), so the testbenches keep gear. With gear and gmin 1e-10 all eight conv points at fast_hot ran through.
