@@ -11,6 +11,10 @@ xdut vout 0 pgood ov weald_pgood
 cpgood pgood 0 85f
 cov ov 0 5f
 
+* KLU keeps its pivot order from step to step, and at fast_hot the run stopped at the OV fall with a
+* time step too small at node vout whatever the charge tolerance or gmin; the Sparse solver runs it
+.options sparse
+
 .tran 5n 1090u 0 100n
 .save v(vout) v(pgood) v(ov) i(vsrc)
 

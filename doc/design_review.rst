@@ -99,7 +99,7 @@ on a fresh clone, which runs `signoff run signoff/weald.toml`) or from the named
      - No whole-circuit row can be measured: about 175 CPU s per simulated microsecond, and every step above 2 ns fails at the strobe timers
      - fatal
      - Controller co-simulated from its RTL (Icarus through d_cosim, each output through a kit buffer on VOUT) in every whole-circuit testbench but noload; KLU and chgtol 1e-12; edge strobe from a delay line with no RC timer; slice cut to 25 transistors with its break-before-make from two rhigh timers; slice groups scaled by a units parameter; bridges with 1 ns input delays and 2 ns output ramps; breakpoints every 3 ns for 45 ns after each CLK edge; the controller's time precision at 1 ns, which ended the time-reversal errors of the Icarus bridge; rshunt 1e10 for the operating point. A looser reltol (5e-4) cut 29% of the iterations and was dropped, because it stopped runs at the strobe (doc/notes/top-solver-reltol.md)
-     - conv at tt, 3:1, 0.32 V, 20 uA, 6 us window: 16,235 Newton iterations against 17,745 with the 35-transistor slice, and 5.6 ms against 6.9 ms an iteration. CPU seconds per simulated microsecond in the CI run (eight runs on eight cores), conv at 20 uA: 14.6 at tt, 14.3 at slow_cold, 14.3 at fast_hot (12.7 to 16.6 over the runs), about 10 at 1 uA. Not met (target 6, limit 10). Runs still stop now and then with a time step too small at the end of the strobe (doc/notes/top-timestep-at-strobe-end.md)
+     - conv at tt, 3:1, 0.32 V, 20 uA, 6 us window: 16,235 Newton iterations against 17,745 with the 35-transistor slice, and 5.6 ms against 6.9 ms an iteration. CPU seconds per simulated microsecond in the CI run (eight runs on eight cores), conv at 20 uA: 14.6 at tt, 14.3 at slow_cold, 14.3 at fast_hot (12.7 to 16.6 over the runs), about 10 at 1 uA. Not met (target 6, limit 10). With gmin 1e-10 the eight conv runs at fast_hot (`signoff sim`, four at a time) took 487 to 746 CPU s for 54.2 us, 9.0 to 13.8 s per us; trapezoidal integration took a fifth less but stopped runs, so gear stays. A half-period takes about 145 time points, 110 of them in the 50 ns after the edge (doc/notes/top-time-points-per-edge.md). gmin 1e-10 ran every conv run that had stopped through, but handoff runs still stop with a time step too small 22 ns after a CLK edge (doc/notes/top-timestep-at-strobe-end.md)
    * - W2
      - Efficiency at 3:1, 0.32 V, 20 uA about 56% at tt and 54% at slow_cold by budget
      - fatal
@@ -114,7 +114,7 @@ on a fresh clone, which runs `signoff run signoff/weald.toml`) or from the named
      - FB sits at VOUT while PGOOD is low and takes about 5 us to reach two thirds of VOUT, so the first decisions after PGOOD are skips
      - fatal
      - Divider enabled by a PMOS at the top of the string, with the top compensation capacitor below the switch, so FB steps to two thirds of VOUT by charge sharing
-     - fbdiv with EN rising at VOUT = 0.715 V: FB within 0.22, 1.60 and 1.65 mV of two thirds of VOUT 100 ns after the edge at tt, slow_cold and fast_hot, and 1.61 to 1.72 mV at the five crossed corners. handoff in the CI run: tt and fast_hot stop with a time step too small at 33.0 and 17.0 us, after PGOOD and the first decision; at slow_cold the first decision comes 5.3 us in, but RUN does not rise within 70 us
+     - fbdiv with EN rising at VOUT = 0.715 V: FB within 0.22, 1.60 and 1.65 mV of two thirds of VOUT 100 ns after the edge at tt, slow_cold and fast_hot, and 1.61 to 1.72 mV at the five crossed corners. handoff with VOUT lifted at 0.1 V/us and gmin 1e-10 (`signoff sim` and reruns of its decks): slow_cold runs through, PGOOD at 7.95 us, RUN at 14.0 us, VOUT at least 0.595 V after PGOOD and 0.751 V mean, though PGOOD was back at 6 mV at 10.09 us; tt gave 0.766 V mean over its whole window and stopped with a time step too small at 69.5 us, after the window, and fast_hot stopped at 19.0 us. The earlier lift in 0.2 us took PGOOD high for 0.23 us on the way (doc/notes/pgood-chatter-at-trip.md for the chatter at the trip)
    * - W5
      - Strobe timers fire 243 ns after the edge at slow_cold and the bank choice is taken inside the strobe
      - fatal
@@ -149,7 +149,7 @@ on a fresh clone, which runs `signoff run signoff/weald.toml`) or from the named
      - Before RUN at 0.60 V the pump swamps regulation
      - serious
      - STOP = (PGOOD and (RUN or DECIDED)) or OV in the controller
-     - conv at fast_hot, 2:1, 0.60 V, 1 and 20 uA, RUN low, and handoff at the same point (`make pump-beside`): all three stopped with a time step too small at 29.5, 26.8 and 16.5 us, so no peak was measured
+     - conv at fast_hot, 2:1, 0.60 V, RUN low, with gmin 1e-10 (`signoff sim`, the conv half of `make pump-beside`): VOUT peak 0.815 V at 1 uA and 0.769 V at 20 uA over 4 to 54 us, against OV rising at 0.978 V at fast_hot in the pgood testbench. The handoff at the same point was not run with the present testbench (earlier it stopped with a time step too small at 16.5 us)
    * - W12
      - CLK stopping with RUN high leaves VOUT with no source
      - serious
