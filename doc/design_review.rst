@@ -84,7 +84,7 @@ on a fresh clone, which runs `signoff run signoff/weald.toml`) or from the named
      - A reference that comes after the first CLK edge makes every decision a skip and PGOOD cycles
      - serious
      - Ports require VREF settled before the first CLK edge, with the comparator's 30 us reference settling
-     - handoff with radio_boot=1 (VREF 2 us and CLK 5 us after PGOOD) written; not run, it is a whole-circuit run. Still open and listed
+     - handoff with radio_boot=1 at tt (`signoff sim`; VREF 2 us and CLK and the 20 uA load 5 us after PGOOD): PGOOD at 8.71 us, RUN at 13.56 us, then VOUT collapsed, 0.392 V mean over the window and 0.81 V peak, as the failing case predicts (the waveforms were not examined), so the port rule is what prevents it. No design change makes the IP tolerate a late reference yet; listed
    * - C3
      - The drawn slice has no bench or limit after extraction
      - serious
@@ -143,8 +143,8 @@ on a fresh clone, which runs `signoff run signoff/weald.toml`) or from the named
    * - W10
      - A co-simulated controller can hide a failing efficiency row
      - serious
-     - Controller with eight flops and one latch in place of sixteen flops: each bank keeps only its own last decision and its enables are that flop ANDed with the gear, every register is clocked only when its input differs from its value, and the gear's clock enable is held in a latch through the strobe (doc/notes/ctrl-clock-gating.md). A latch-only version was dropped for a reset race at PGOOD (doc/notes/ctrl-latch-reset-race.md). The two project rows wait for a controller within the bound
-     - ctrl (`signoff sim`, each corner): 0.626 uW at tt, 0.530 at slow_cold, 0.923 at fast_hot, against 0.995, 0.841 and 1.406 uW before, with the same units at every sample; RTL equivalence with the previous controller over 1.6 million compared outputs in Icarus, and the netlist with the kit's cell models equivalent with no unknown output after reset. Not met (0.25 uW); the two project rows stay pending
+     - Not made yet. A controller with eight flops and one latch, each register clocked only when its value changes, drew 0.626, 0.530 and 0.923 uW at tt, slow_cold and fast_hot on the ctrl testbench against 0.995, 0.841 and 1.406 uW, and matched the present RTL in Icarus, but fired no unit when co-simulated in conv, so it was taken out again (doc/notes/ctrl-clock-gating.md). A latch-only version was dropped for a reset race at PGOOD (doc/notes/ctrl-latch-reset-race.md)
+     - ctrl at the crossed corners: 0.84 to 1.41 uW; the present controller draws 0.995 uW at tt. The two project rows are listed as pending
    * - W11
      - Before RUN at 0.60 V the pump swamps regulation
      - serious

@@ -1,9 +1,7 @@
 yosys -import
 set liberty $::env(LIBERTY)
 
-# the clock gates are kit cells placed in the RTL
-read_liberty -lib $liberty
-read_slang -D SYNTHESIS rtl/weald_ctrl.sv
+read_slang rtl/weald_ctrl.sv
 synth -top weald_ctrl -flatten
 dfflibmap -liberty $liberty
 

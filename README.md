@@ -45,7 +45,7 @@ The radio must not draw more than the cold-start pump current before its first C
 | weald_fbdiv | cells/weald_fbdiv.spice | VOUT | rhigh 1:2 divider with 2.2 pF over 1.0 pF compensation, switched in at the top by PGOOD so that FB is two thirds of VOUT at once |
 | weald_cmp | cells/weald_cmp.spice | VOUT | StrongARM with 6 um2 NMOS pair, reference network that copies the divider's switched top capacitor, SR latch |
 | weald_clkgen | cells/weald_clkgen.spice | VOUT | CLK buffer, CC strobe from each CLK edge through a delay line (no RC timer), group lines gated by the clock phase |
-| weald_ctrl | rtl/weald_ctrl.sv | VOUT | decision at the end of each strobe for the bank that starts at that edge, gear, RANGE and bank registers, STOP, reset from PGOOD; eight flops and one latch, each register clocked only when its value changes, 75 cells |
+| weald_ctrl | rtl/weald_ctrl.sv | VOUT | decision at the end of each strobe for the bank that starts at that edge, gear, RANGE and bank registers, STOP, reset from PGOOD |
 | weald_slice | cells/weald_slice.spice, layout/weald_slice.py | VIN, VOUT | unit cell, two 12.5 pF cap_cmim (each two 91.2 x 45.6 um halves), eight switches with bootstrapped drivers, break-before-make from two rhigh timers, 25 transistors; the units parameter sizes a group; drawn, 187.4 x 147.0 um |
 
 cells/weald.spice holds the top level weald and weald_core, which is everything but the controller. `make` synthesises the controller with Yosys onto the sg13g2 standard cells and writes build/weald_ctrl.spice, which the ctrl and noload testbenches simulate as the cells' transistors, and compiles the RTL with Icarus into build/weald_ctrl.vvp for the co-simulation (benches/ctrl_cosim.spice).
@@ -98,7 +98,7 @@ layout/weald_slice.py places the kit's PCells and draws the slice in 187.4 by 14
 | weald_pgood | rising trip 0.699, 0.721, 0.710, 0.717 and 0.687 V, falling 0.563, 0.584, 0.590, 0.587 and 0.513 V, OV rising 0.945 to 1.032 V | inside the trip budget |
 | weald_fbdiv | FB within 1.61 to 1.72 mV of two thirds of VOUT 100 ns after EN rises | meets 5 mV |
 | weald_clkgen | CC ends 41.4, 17.2, 25.5, 21.1 and 37.7 ns after the edge; no group line rises early | CC ends past 40 ns at ss_hot |
-| weald_ctrl | unit sequence 4, 5, 6, 7, skip, 7, skip, skip at every corner; 0.84 to 1.41 uW with the previous controller (not rerun with the present one) | over the 0.25 uW budget everywhere |
+| weald_ctrl | unit sequence 4, 5, 6, 7, skip, 7, skip, skip at every corner; 0.84 to 1.41 uW | over the 0.25 uW budget everywhere |
 | weald_slice | 6.67, 4.36, 5.52, 4.31 and 10.46 kOhm (3:1 at the corner's input) | misses 7 kOhm at ss_bcs, as at slow_cold |
 
 Block testbenches with no locked row, from `signoff sim signoff/weald.toml BENCH --corner CORNER`:
@@ -110,7 +110,7 @@ Block testbenches with no locked row, from `signoff sim signoff/weald.toml BENCH
 | weald_cmp | DEC settled 14.8 to 16.3, 27.6 to 30.6 and 10.2 to 11.7 ns after the CLK edge at 1 mV (tt, slow_cold, fast_hot); 0.25 uW at tt with DEC flipping every strobe | cmp in the CI run of commit 3f05bb9, whose testbench then ran the decision-time case on every sample; `make cmp-decide` runs it now |
 | weald_fbdiv | FB within 1.65 mV of two thirds of VOUT 100 ns after EN rises at 0.715 V, every corner | fbdiv, each corner |
 | weald_pgood | PGOOD 0.715 V rising, 0.577 V falling, OV 0.988 V at tt; 0.686 and 0.513 V at slow_cold | pgood, tt and slow_cold |
-| weald_ctrl | units per decision 4, 5, 6, 7, skip, 7, skip, skip for the test pattern; 0.626, 0.530 and 0.923 uW at tt, slow_cold and fast_hot (0.995, 0.841 and 1.406 uW with the previous sixteen-flop controller) | ctrl, each corner |
+| weald_ctrl | units per decision 4, 5, 6, 7, skip, 7, skip, skip for the test pattern; 0.995, 0.841 and 1.406 uW at tt, slow_cold and fast_hot | ctrl, each corner |
 | CLK loss | CLK stopped 200 us with RUN high at tt: VOUT at least 0.574 V, PGOOD falls after 81 us and returns 25.5 us later, 0.755 V once CLK is back (circuit before this work's slice, pump and comparator changes) | clk_loss, tt |
 
 The open items, with their figures and reasons, are listed in signoff/pending, which CI prints. Design failures met on the way and their fixes are in doc/notes/, and the design review is in doc/design_review.rst.

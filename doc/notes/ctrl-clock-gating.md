@@ -15,3 +15,5 @@ The netlist has 75 cells and 684 transistors. The previous netlist had 63 cells 
 The 0.25 uW budget is not met. At tt a CC fall that moves the gear took 126 to 238 fC, against 17 fC for a CK edge, 48 fC for a strobe, 56 fC for a DEC edge between strobes, and under 2 fC for 80 ns of idle time. At 0.75 V the supply current peaks near 90 uA for about 3 ns when three gear flops toggle, so each toggled flop and the cone behind it cost far more than the bare clock. A lower figure needs fewer gear bits toggling on each step (a Gray or thermometer gear) and less logic after the gear flops.
 
 The RTL was compared with the previous RTL in the Icarus testbench (CK every 250 ns, CC from 3 to 28 ns after each edge, DEC moving only while CC is high, rare RANGE and PGOOD changes). Two seeds of 400,000 edges gave 1,599,998 comparisons and no mismatch. A planted gear-law error gave 45,860 mismatches in 199,999 comparisons. The synthesised netlist with the kit's cell models gave no mismatch and no unknown output while PGOOD was high. That run used one seed of 100,000 edges with the kit's latch model, which starts unknown, and three seeds of 40,000 edges with a latch model that starts in a random state. The design relies on strobes alternating between the banks, as they do when every CLK edge carries a strobe. A missing strobe would make the gear law read a stale decision and strap.
+
+This controller was taken out of rtl/ again. In a CI run with it (`bash .ci/run` on a fresh clone of commit b163227, stopped once its conv runs were read) the co-simulated conv runs lost regulation: at tt, 3:1, 0.32 V and 20 uA VOUT fell at the load's rate from the opening of the bench's hold at 1 us and reached 0.690 V at 3 us, while the same 3 us deck with the previous RTL compiled in its place held VOUT between 0.740 and 0.756 V. The co-simulated RTL therefore fired no unit, although the Icarus comparison with the previous RTL and the ctrl testbench on transistors agreed. Those checks start with PGOOD low and raise it, whereas the co-simulation starts from an operating point with PGOOD already high and resets the model with a short power-on pulse through an AND gate, so the start is the first suspect, but the cause was not found. The sixteen-flop controller is back in place, and the design here stays a candidate until it runs in the whole-circuit testbenches.
