@@ -99,12 +99,12 @@ on a fresh clone, which runs `signoff run signoff/weald.toml`) or from the named
      - No whole-circuit row can be measured: about 175 CPU s per simulated microsecond, and every step above 2 ns fails at the strobe timers
      - fatal
      - Controller co-simulated from its RTL (Icarus through d_cosim, each output through a kit buffer on VOUT) in every whole-circuit testbench but noload; KLU and chgtol 1e-12; edge strobe from a delay line with no RC timer; slice cut to 25 transistors with its break-before-make from two rhigh timers; slice groups scaled by a units parameter; bridges with 1 ns input delays and 2 ns output ramps; breakpoints every 3 ns for 45 ns after each CLK edge; the controller's time precision at 1 ns, which ended the time-reversal errors of the Icarus bridge; rshunt 1e10 for the operating point. A looser reltol (5e-4) cut 29% of the iterations and was dropped, because it stopped runs at the strobe (doc/notes/top-solver-reltol.md)
-     - conv at tt, 3:1, 0.32 V, 20 uA, 6 us window: 16,235 Newton iterations against 17,745 with the 35-transistor slice, and 5.6 ms against 6.9 ms an iteration. CPU seconds per simulated microsecond in the CI run (eight runs on eight cores), conv at 20 uA: 14.6 at tt, 14.3 at slow_cold, 14.3 at fast_hot (12.7 to 16.6 over the runs), about 10 at 1 uA. Not met (target 6, limit 10). With gmin 1e-10 the eight conv runs at fast_hot (`signoff sim`, four at a time) took 487 to 746 CPU s for 54.2 us, 9.0 to 13.8 s per us; trapezoidal integration took a fifth less but stopped runs, so gear stays. A half-period takes about 145 time points, 110 of them in the 50 ns after the edge (doc/notes/top-time-points-per-edge.md). gmin 1e-10 ran every conv run that had stopped through, but handoff runs still stop with a time step too small 22 ns after a CLK edge (doc/notes/top-timestep-at-strobe-end.md)
+     - conv at tt, 3:1, 0.32 V, 20 uA, 6 us window: 16,235 Newton iterations against 17,745 with the 35-transistor slice, and 5.6 ms against 6.9 ms an iteration. CPU seconds per simulated microsecond in the CI run (eight runs on eight cores), conv at 20 uA: 14.6 at tt, 14.3 at slow_cold, 14.3 at fast_hot (12.7 to 16.6 over the runs), about 10 at 1 uA. Not met (target 6, limit 10). With gmin 1e-10 the eight conv runs at fast_hot (`signoff sim`, four at a time) took 487 to 746 CPU s for 54.2 us, 9.0 to 13.8 s per us; trapezoidal integration took a fifth less but stopped runs, so gear stays. A half-period takes about 145 time points, 110 of them in the 50 ns after the edge (doc/notes/top-time-points-per-edge.md). gmin 1e-10 ran every conv run that had stopped in the previous CI run through, but in this CI run the three conv runs at 2:1 and 0.60 V at tt and slow_cold and the handoff runs still stopped with a time step too small 14 to 28 ns after a CLK edge (doc/notes/top-timestep-at-strobe-end.md)
    * - W2
      - Efficiency at 3:1, 0.32 V, 20 uA about 56% at tt and 54% at slow_cold by budget
      - fatal
      - Leaner slice with less gate charge, capacitor B's bottom plate on its less swinging node, stronger S6 drive from a coupling capacitor; the slice testbench now counts the group line
-     - slice, 3:1, 0.32 V, line drive counted, outputs held at 0.70 to 0.80 V: 65.9% at tt, 64.5% at slow_cold, 66.7% at fast_hot per firing, so 66% is met only at fast_hot. With the outputs at the corner's vdd (the testbench now in use) slow_cold gives 63.7% at 0.30 V; fast_hot was not rerun on the schematic. Fixed draw from VOUT at tt: clock generator 0.21 uW plus 0.44 uW of line charge, controller 0.99 uW, comparator 0.25 uW, so 0.7 uW is not met. conv efficiency in the CI run: 64.3, 62.9 and 62.2% at 3:1, 0.32 V and tt, slow_cold, fast_hot (met), 72.7 and 70.4% at 2:1, 0.42 V at slow_cold and fast_hot, no value at tt. The loss table is not written yet
+     - slice, 3:1, 0.32 V, line drive counted, outputs held at 0.70 to 0.80 V: 65.9% at tt, 64.5% at slow_cold, 66.7% at fast_hot per firing, so 66% is met only at fast_hot. With the outputs at the corner's vdd (the testbench now in use) slow_cold gives 63.7% at 0.30 V; fast_hot was not rerun on the schematic. Fixed draw from VOUT at tt: clock generator 0.21 uW plus 0.44 uW of line charge, controller 0.99 uW, comparator 0.25 uW, so 0.7 uW is not met. conv efficiency in the CI run of commit 1546077: 64.3, 62.9 and 62.2% at 3:1, 0.32 V and tt, slow_cold, fast_hot (met), 73.3, 72.7 and 70.4% at 2:1, 0.42 V. The loss table (doc/losses.rst) puts the fixed draw from VOUT at 1.49, 1.22 and 2.12 uW, and with the controller's core counted the 3:1 figure would fall to about 60.3, 59.6 and 56.9%
    * - W3
      - No-load input power about 2.2 to 3 uW against 2 uW
      - fatal
@@ -159,4 +159,4 @@ on a fresh clone, which runs `signoff run signoff/weald.toml`) or from the named
      - The CI time budget did not close
      - serious
      - Run time taken down by design (W1); run limits of 30 minutes for conv, 40 for handoff and noload and 60 for chain
-     - CI run on a fresh clone of commit 3f05bb9: 454 CPU minutes (user) in 85 minutes on 8 cores, against 240. By run folder (one thread a run, eight at a time): 24 conv runs 272 minutes, 90 comparator samples 113, 36 pump runs 47, chain 29, three handoff runs 21 (two stopped early), noload 9 (stopped early), darkstart 1. Not met; the excess is the whole-circuit run time of W1 and the comparator's 30-sample search at three corners
+     - CI run on a fresh clone of commit 1546077: 477 CPU minutes (user) in 86 minutes on 8 cores, against 240. By run folder (one thread a run, eight at a time): 24 conv runs 309 minutes, 90 comparator samples 67 (113 before the decision-time run left the samples), 36 pump runs 56, three handoff runs 38 (two stopped early), chain 30, noload 4 (stopped early), darkstart 1. The run ended SIGNOFF FAIL on three rows whose runs gave no value and were not listed yet, so make stopped before signoff/weald_slice.toml. Not met; the excess is the whole-circuit run time of W1

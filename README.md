@@ -52,34 +52,34 @@ cells/weald.spice holds the top level weald and weald_core, which is everything 
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads unless it says extracted. The rows of the specification are judged by `signoff run signoff/weald.toml`, whose last line is the verdict: only SIGNOFF PASS is signed off. Unless a row says otherwise, the figures come from that run as made by `bash .ci/run` on a fresh clone of commit 3f05bb9 (the CI run), with the co-simulated controller in every whole-circuit row but noload. After that commit only the noload testbench's solver and window, a planted pump fault, the pending list and documents changed. The worst corner is named for each row.
+Every figure below is from the schematic with estimated wire loads unless it says extracted. The rows of the specification are judged by `signoff run signoff/weald.toml`, whose last line is the verdict: only SIGNOFF PASS is signed off. Unless a row says otherwise, the figures come from that run as made by `bash .ci/run` on a fresh clone of commit 1546077 (the CI run), with the co-simulated controller in every whole-circuit row but noload and gmin 1e-10 in the whole-circuit testbenches. That run ended SIGNOFF FAIL, because three rows whose runs gave no value were not yet on the pending list; they are listed now. The worst corner is named for each row.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| vout_3to1_0v30_20ua | 0.70 to 0.80 V | 0.746 V at slow_cold, 0.748 V at tt; no value at fast_hot (time step too small at 17.78 us) | conv, CI run |
+| vout_3to1_0v30_20ua | 0.70 to 0.80 V | 0.746 V at slow_cold, 0.748 V at tt, 0.749 V at fast_hot | conv, CI run |
 | vout_2to1_0v40_20ua | 0.70 to 0.80 V | 0.728 V at slow_cold, 0.738 V at tt, 0.743 V at fast_hot | conv, CI run |
-| vout_3to1_0v40_1ua | 0.70 to 0.80 V | 0.753 V at slow_cold, 0.755 V at tt, 0.754 V at fast_hot | conv, CI run |
-| vout_2to1_0v60_1ua | 0.70 to 0.80 V | 0.764 V at tt, 0.758 V at slow_cold, 0.764 V at fast_hot | conv, CI run |
-| ripple_3to1_20ua | at most 40 mV | 29.5 mV at fast_hot and 0.40 V, 27.6 mV at slow_cold and 0.40 V, 19.0 mV at tt; no value at fast_hot and 0.30 V | conv, CI run |
-| ripple_2to1_20ua | at most 40 mV | 32.8 mV at slow_cold and 0.60 V, 30.5 mV at fast_hot, 27.6 mV at tt | conv, CI run |
-| eff_3to1_0v32 | at least 60% | 62.2% at fast_hot, 62.9% at slow_cold, 64.3% at tt | conv, CI run |
-| eff_2to1_0v42 | at least 60% | 70.4% at fast_hot, 72.7% at slow_cold; no value at tt (time step too small at 3.02 us) | conv, CI run |
+| vout_3to1_0v40_1ua | 0.70 to 0.80 V | 0.755 V at tt, 0.754 V at fast_hot; no value at slow_cold (operating point failed) | conv, CI run |
+| vout_2to1_0v60_1ua | 0.70 to 0.80 V | 0.764 V at fast_hot; no value at tt and slow_cold (time step too small at 9.52 and 22.28 us) | conv, CI run |
+| ripple_3to1_20ua | at most 40 mV | 29.5 mV at fast_hot and 0.40 V, 27.6 mV at slow_cold and 0.40 V, 19.0 and 17.6 mV at tt | conv, CI run |
+| ripple_2to1_20ua | at most 40 mV | 32.8 mV at slow_cold and 0.60 V, 30.5 mV at fast_hot, 9.7 to 9.9 mV at 0.40 V; no value at tt and 0.60 V (time step too small at 5.76 us) | conv, CI run |
+| eff_3to1_0v32 | at least 60% | 62.2% at fast_hot, 62.9% at slow_cold, 64.3% at tt (controller core not counted, see doc/losses.rst) | conv, CI run |
+| eff_2to1_0v42 | at least 60% | 70.4% at fast_hot, 72.7% at slow_cold, 73.3% at tt | conv, CI run |
 | eff_3to1_0v32_stretch | at least 70% at tt | 64.3%, not met | conv, CI run |
-| chain_from_dead | 0.70 to 0.80 V at tt | 0.767 V; PGOOD first at 34.6 us, RUN at 43.8 us, VOUT at least 0.708 V after PGOOD | chain, CI run |
-| handoff | 0.70 to 0.80 V | no value at any corner: tt and fast_hot stop with a time step too small at 33.0 and 17.0 us (fast_hot: VOUT 0.696 to 0.876 V after PGOOD); at slow_cold RUN does not rise within the 70 us | handoff, CI run |
-| noload_input_power | at most 2 uW at tt | 2.24 uW over eight pulse groups, not met (the CI run's deck with KLU stopped at 2.2 us; the final deck keeps the Sparse solver) | noload, tt, `signoff sim` |
+| chain_from_dead | 0.70 to 0.80 V at tt | 0.767 V | chain, CI run |
+| handoff | 0.70 to 0.80 V | 0.751 V at slow_cold; no value at tt and fast_hot (time step too small at 69.5 and 19.0 us; tt printed 0.766 V over its whole window before the stop) | handoff, CI run |
+| noload_input_power | at most 2 uW at tt | no value in the CI run (time step too small at 3.18 us at the input node); 2.24 uW, not met, in a `signoff sim` of the same testbench without gmin | noload |
 | pump_0v35 | at least 0.3 uA | 0.510 uA at slow_cold, 4.52 uA at tt, 19.7 uA at fast_hot | pump, CI run |
-| ring_start | above 0 kHz | 289 kHz at slow_cold, 2463 kHz at tt, 10.5 MHz at fast_hot | pump, CI run |
-| pump_0v30_stretch | above 0 uA | 0.089 uA at slow_cold, 1.14 uA at tt, 8.26 uA at fast_hot | pump, CI run |
+| ring_start | above 0 kHz | 289 kHz at slow_cold, 10.5 MHz at fast_hot | pump, CI run |
+| pump_0v30_stretch | above 0 uA | 0.089 uA at slow_cold | pump, CI run |
 | start_mismatch_ring, start_mismatch_pump | above 0, 30 samples | 254.6 to 400.2 kHz and 0.260 to 0.442 uA | pump, slow_cold, CI run |
-| cmp_offset | within 12 mV at 3 sigma | -9.95 to 8.82 mV at fast_hot, -9.13 to 6.79 mV at slow_cold, -8.63 to 7.40 mV at tt (30 samples each) | cmp, CI run |
+| cmp_offset | within 12 mV at 3 sigma | -9.95 to 8.82 mV at fast_hot (30 samples at each corner) | cmp, CI run |
 | darkstart_device_voltage (own row) | at most 1.5 V at fast_hot | 1.308 V | darkstart, CI run |
-| slice_rout_3to1_0v30 (signoff/weald_slice.toml) | at most 7 kOhm, extracted | 4.91 kOhm at tt and 4.36 kOhm at fast_hot; missed at slow_cold (negative slope, 11.3 kOhm on the schematic) | slice, extracted, CI run |
+| slice_rout_3to1_0v30 (signoff/weald_slice.toml) | at most 7 kOhm, extracted | 4.91 kOhm at tt and 4.36 kOhm at fast_hot; missed at slow_cold (negative slope, 11.3 kOhm on the schematic) | slice, extracted, CI run of commit 3f05bb9 (this CI run stopped before it) |
 | model, controller and flow rows | as locked | not built | |
 
-Two of the 24 conv runs stopped with "timestep too small, cause unrecorded" about 25 ns after a CLK edge, where the strobe ends; the cause is not found (doc/notes/top-timestep-at-strobe-end.md), and their rows stay open at that corner. The whole-circuit testbenches simulate the slice schematic, because the extracted slice has no units parameter for the 2- and 4-unit groups.
+Some whole-circuit runs stop with "timestep too small" 14 to 28 ns after a CLK edge, where the comparator resolves or the strobe ends; the cause is not found (doc/notes/top-timestep-at-strobe-end.md), and their rows stay open at that corner. The planted pump fault is caught by pump_0v35 (0.277 uA at slow_cold). The whole-circuit testbenches simulate the slice schematic, because the extracted slice has no units parameter for the 2- and 4-unit groups.
 
-CPU time of the co-simulated whole circuit, from the CI run (eight runs sharing eight cores, one thread each): a 54.2 us conv run at 20 uA took 11.5 to 15.0 minutes, 14.6, 14.3 and 14.3 s per simulated microsecond on average at tt, slow_cold and fast_hot, and a run at 1 uA about 10 s per microsecond. The target is 6 CPU seconds per simulated microsecond and the limit 10, so neither is met.
+CPU time of the co-simulated whole circuit: the eight conv runs at fast_hot took 9.0 to 13.8 CPU s per simulated microsecond (`signoff sim`, four at a time), and the CI run spent 309 minutes of its 477 CPU minutes on the 24 conv runs. The target is 6 CPU seconds per simulated microsecond and the limit 10, so neither is met. Losses per block and corner at 3:1, 0.32 V and 20 uA are in doc/losses.rst.
 
 ### Drawn slice
 

@@ -13,3 +13,6 @@ A dump of every node at the first stop showed the step growing to 1.56 ns over t
 gmin 1e-10 and the Sparse solver gave the same figures to four digits (efficiency 62.568 and 73.250%, VOUT within 0.01 mV), so the conductance does not move the result. Trapezoidal integration with gmin 1e-10 ran both conv cases through in 585 and 519 CPU s, a fifth less than gear, with VOUT within 0.1 mV and efficiency 0.3 and 0.05 points higher. It then stopped two of three handoff runs (tt at 34.27 us, slow_cold at 9.30 us) and conv at fast_hot, 2:1, 0.60 V, 20 uA with RUN held low (26.77 us), so the testbenches keep gear. With gear and gmin 1e-10 all eight conv points at fast_hot ran through.
 
 The pgood testbench at fast_hot gave a cleaner case of the same stop, in 4 s a run: with KLU it stopped at 682.65 us, where OV falls, with "trouble with node vout", at the same time with chgtol 1e-12 or 1e-14, gmin 1e-10 or itl4 50, and ran through with the Sparse solver, with trapezoidal integration, with reltol 1e-3, with a 10 ns maximum step and with rshunt. There the step stays at its 100 ns maximum while OV switches, because no charge tolerance holds the step on femtofarad nodes, and the step after it fails at every size. KLU reuses its pivot order, so a factorisation that goes wrong as the OV stage switches is not reordered, and the pgood testbench now uses the Sparse solver. The whole-circuit stops differ: they name no node, and the Sparse solver stopped the handoff runs at fast_hot (12.02 us) and tt (41.5 us) too, so their cause lies elsewhere, most likely in the event-driven bridges of the co-simulation.
+
+In the CI run of commit 1546077, with gmin 1e-10, 21 of the 24 conv runs ran through, and the three at 2:1 and 0.60 V with RUN high stopped the same way: tt at 1 uA (9.52 us) and 20 uA (5.76 us) and slow_cold at 1 uA (22.28 us), 14 to 28 ns after a CLK edge. gmin therefore lowers the rate of these stops without removing their cause.
+The same CI run lost two more runs to gmin 1e-10: the operating point of conv at slow_cold, 3:1, 0.40 V and 1 uA failed in every method, and noload (Sparse solver) stopped at 3.18 us at the input node, where the same testbench without gmin had run its 24 us through. On this count gmin 1e-10 moved the failures rather than cutting them, and the choice between it and the default is open.
