@@ -7,8 +7,8 @@
 
 * junction conductance
 * With the default gmin of 1e-12 a few runs in thirty stopped with a time step too small just
-* after a CLK edge, and KLU's reused pivots are the suspect. 1e-10 ran those runs through and
-* leaks under 0.1 nA a junction.
+* after a CLK edge. 1e-10 ran those runs through and leaks under 0.1 nA a junction, but other
+* runs stopped in their place and the cause is not found.
 .options gmin=1e-10
 
 * breakpoints every 3 ns for 45 ns after each CLK edge

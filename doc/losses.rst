@@ -57,6 +57,6 @@ The main stage delivers 15 uW (20 uA at 0.75 V) at this point. Each unit firing 
      - 56.9%
      - conv and ctrl
 
-The slice rows come from the slice testbench at 3:1 and 0.32 V with its outputs held at 0.70, 0.75 and 0.80 V at every corner. The clock generator's lines are those of the slice row as well, seen from the clock generator's supply. The comparator and controller rows run at 4 MHz of strobes, as at 20 uA. The feedback divider's string, the stopped ring and pump, and the leakage of the resting slices are not measured by their testbenches and are not in the table.
+Each block row is a `signoff sim signoff/weald.toml BENCH --corner CORNER` run of the testbench named beside it on the present circuit: clkgen, cmp (decide=1, no mismatch), ctrl and pgood at commit f22204d's circuit, and the slice rows from the slice testbench runs of the slice with 25 transistors at 3:1 and 0.32 V with its outputs held at 0.70, 0.75 and 0.80 V at every corner. The conv row is the CI run of commit 1546077. The clock generator's lines are those of the slice row as well, seen from the clock generator's supply. The comparator and controller rows run at 4 MHz of strobes, as at 20 uA. The feedback divider's string, the stopped ring and pump, and the leakage of the resting slices are not measured by their testbenches and are not in the table.
 
 Against the plan, the fixed draw from VOUT exceeds 0.7 uW at tt by more than twice, mostly in the controller, and the slice reaches 66% per firing only at fast_hot. The conv figure leaves the controller's core out, because the co-simulated controller draws nothing, so the IP's efficiency at this point is about the conv figure times 15/(15 + P), with P the controller's draw in uW, which is 4.0, 3.3 and 5.3 points lower at tt, slow_cold and fast_hot. On that estimate the IP misses the 60% of the specification at slow_cold and fast_hot, which is the case that the project rows of W10 are meant to catch, and those rows are not built while the controller is over its bound.
