@@ -12,7 +12,7 @@ export TERM ?= xterm
 
 all: ctrl
 
-ctrl: build/weald_ctrl.spice build/weald_ctrl_check.vvp
+ctrl: build/weald_ctrl.spice build/weald_ctrl_check.vvp build/weald_step_guard.osdi
 
 # python packages of the meter and its tests
 setup:
@@ -34,6 +34,11 @@ layout:
 build/weald_ctrl_check.vvp: rtl/weald_ctrl.sv benches/weald_ctrl_check.sv
 	mkdir -p build
 	iverilog -g2012 -s weald_ctrl_check -o $@ $^
+
+# the whole-circuit testbenches' time step guard, loaded by signoff/weald.toml
+build/weald_step_guard.osdi: benches/weald_step_guard.va
+	mkdir -p build
+	openvaf $< -o $@
 
 # the tests: the meter's own, then the whole sign-off
 test: pytest signoff

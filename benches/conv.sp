@@ -2,7 +2,14 @@ weald conv, whole circuit in regulation with RUN high
 .include ../cells/weald.spice
 .include ctrl_cosim.spice
 .param vin=0.35 ratio=3 load_ua=20
-.param vstart=0.75
+* VOUT is held at the start level for two clock periods. At 1 uA the hold sits above the
+* regulation level, so the decisions under it are skips and the gear falls as it would at that
+* load; held at 0.75 V, the loop fired into the hold and its first packet took VOUT to 0.828 V
+* at fast_hot, 2:1, 0.60 V, whose decay filled the window (design review W19). The meter's
+* window starts after the first fire once the hold opens, where the first skip run ends, and
+* 1 uA runs are longer by the length of that skip run.
+.param vstart={load_ua < 5 ? 0.765 : 0.75}
+.param tstop={load_ua < 5 ? 66.2u : 54.2u}
 * run_level=0 holds RUN low, so cold start stays armed
 .param run_level=1
 
@@ -39,20 +46,25 @@ xhold vout vout_hold v_op={vstart} v_start={vstart} t_open=1u
 
 .include top_bench.spice
 
-.tran 10n 54.2u
+.tran 10n {tstop}
 .control
 set num_threads=1
 save v(clk) v(vin) i(vmeter_in) v(vout) i(vmeter_out) v(pgood) i(vclk) i(vrun) i(vref) v(clk_src) v(run_src) v(xdut.xctrl.unknown)
+save v(xdut.xcore.ta0) v(xdut.xcore.ta1) v(xdut.xcore.ta2) v(xdut.xcore.ta3)
+save v(xdut.xcore.tb0) v(xdut.xcore.tb1) v(xdut.xcore.tb2) v(xdut.xcore.tb3)
 run
 
 * a controller output left unknown while PGOOD is high voids the run
-meas tran ctrl_unknown max v(xdut.xctrl.unknown) from=10n to=54.2u
+meas tran ctrl_unknown max v(xdut.xctrl.unknown) from=10n
 if ctrl_unknown > 0.5
   echo Error: controller output unknown while PGOOD is high
 end
 set wr_singlescale
 set wr_vecnames
-wrdata conv.dat v(clk) v(vin) i(vmeter_in) v(vout) i(vmeter_out)
+* the sum of the group lines, for the end of the first skip run
+let fired_a = v(xdut.xcore.ta0) + v(xdut.xcore.ta1) + v(xdut.xcore.ta2) + v(xdut.xcore.ta3)
+let fired = fired_a + v(xdut.xcore.tb0) + v(xdut.xcore.tb1) + v(xdut.xcore.tb2) + v(xdut.xcore.tb3)
+wrdata conv.dat v(clk) v(vin) i(vmeter_in) v(vout) i(vmeter_out) fired
 
 * energy of the other sources over the measured cycles
 let p_clk = -v(clk_src)*i(vclk)

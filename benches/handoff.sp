@@ -62,7 +62,18 @@ if ctrl_unknown > 0.5
   echo Error: controller output unknown while PGOOD is high
 end
 meas tran t_pgood when v(pgood)=0.35 rise=1
-meas tran t_run when v(run)=0.35 rise=1
+* The window starts 5 us after RUN. If RUN never rises, because PGOOD fell before the radio's
+* filter reached its threshold, it starts where RUN would have risen, so that a rail that
+* collapsed after the handoff gives its figure instead of none.
+meas tran run_max max v(run)
+if run_max > 0.35
+  meas tran t_run when v(run)=0.35 rise=1
+  let t_run_us = t_run*1e6
+  print t_run_us
+else
+  echo "handoff: RUN never rose; the window starts 10 us after PGOOD"
+  let t_run = t_pgood + 5u
+end
 let t_from = t_run + 5u
 let t_to = t_run + 55u
 meas tran vout_mean avg v(vout) from=$&t_from to=$&t_to
@@ -77,9 +88,8 @@ let pgood_share = v(pgood)/v(vout)
 meas tran pgood_hold min pgood_share from=$&t_hold to=$&t_to
 meas tran t_stop when v(xdut.stop)=0.35 rise=1
 let t_pgood_us = t_pgood*1e6
-let t_run_us = t_run*1e6
 let t_stop_us = t_stop*1e6
 let ripple_mv = ripple_v*1e3
-print t_pgood_us t_run_us t_stop_us ripple_mv
+print t_pgood_us t_stop_us ripple_mv
 .endc
 .end

@@ -28,3 +28,20 @@ vopen open 0 pwl(0 1 {t_open} 1 {t_open+10n} 0)
 shold hold OUT open 0 hold_switch
 .model hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 .ends vout_hold
+
+* time step guards (benches/weald_step_guard.va, loaded by signoff/weald.toml)
+* Each bounds the next step so that its node moves by at most 0.2 V, on the nodes where fast
+* regenerative switching starts: the strobe's delay line and sharpeners, the strobe itself, the
+* comparator's decision, and the power-good and OV buffers, whose edges reset or stop the
+* controller. Without them a step of about a nanosecond across such a switch could give a
+* non-finite Newton iterate and stop the run (design review W17). On a 3 us window of conv at
+* fast_hot, 2:1, 0.60 V, 1 uA they add 11% transient iterations; 0.1 V added 22%.
+nsg_d3 xdut.xcore.xclkgen.d3 0 step_guard
+nsg_d4 xdut.xcore.xclkgen.d4 0 step_guard
+nsg_d5 xdut.xcore.xclkgen.d5 0 step_guard
+nsg_ccb xdut.xcore.xclkgen.ccb 0 step_guard
+nsg_cc xdut.cc 0 step_guard
+nsg_dec xdut.dec 0 step_guard
+nsg_pg xdut.xcore.xpgood.pgxb 0 step_guard
+nsg_ov xdut.xcore.xpgood.ovxb 0 step_guard
+.model step_guard weald_step_guard dvmax=0.2

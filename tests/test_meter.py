@@ -38,6 +38,32 @@ def test_capacitor_energy_is_not_delivered():
     assert result.eff_pct < 99.5
 
 
+def test_window_starts_after_first_skip_run():
+    result = reading("late_first_fire.dat", settle=8, cycles=112, start_after=1e-6)
+    # the first fire crosses half swing at 8.1125 us, and the next rising clock edge is the 18th
+    assert result.skip_end_us == pytest.approx(8.1125, abs=1e-6)
+    assert result.eff_pct == pytest.approx(50.0, abs=0.01)
+    with pytest.raises(meter.MeterError, match="131 needed"):
+        reading("late_first_fire.dat", settle=8, cycles=113, start_after=1e-6)
+
+
+def test_settle_count_still_bounds_an_early_fire():
+    early = reading("late_first_fire.dat", settle=20, cycles=100, start_after=1e-6)
+    assert early.skip_end_us == pytest.approx(8.1125, abs=1e-6)
+    with pytest.raises(meter.MeterError, match="131 needed"):
+        reading("late_first_fire.dat", settle=20, cycles=110, start_after=1e-6)
+
+
+def test_no_fire_after_start_fails():
+    with pytest.raises(meter.MeterError, match="no fire after"):
+        reading("late_first_fire.dat", settle=8, start_after=70e-6)
+
+
+def test_start_after_needs_fired_column():
+    with pytest.raises(meter.MeterError, match="column fired missing"):
+        reading("divider.dat", settle=8, start_after=1e-6)
+
+
 def test_rising_edges_only():
     waves = meter.load(CASES / "divider.dat")
     edges = meter.rising_edges(waves["time"], waves["v(clk)"])

@@ -1,7 +1,9 @@
 """Efficiency meter for the conv testbench.
 
 Reads the waveform that the testbench writes, finds whole run-clock cycles, and integrates
-the energy that enters at VIN and leaves at VOUT over them.
+the energy that enters at VIN and leaves at VOUT over them. With --start-after, the window
+starts no earlier than the first rising clock edge after the first fire that follows that
+time, which is where the testbench's first skip run ends once its output hold opens.
 """
 
 import argparse
@@ -15,6 +17,8 @@ import numpy as np
 from scipy.integrate import trapezoid
 
 COLUMNS = ("time", "v(clk)", "v(vin)", "i(vmeter_in)", "v(vout)", "i(vmeter_out)")
+# the sum of the group lines, above half the clock's swing while any group fires
+FIRED = "fired"
 
 
 class MeterError(Exception):
@@ -29,6 +33,7 @@ class Reading:
     e_in_pj: float
     e_out_pj: float
     cycles: int
+    skip_end_us: float = math.nan
 
 
 def load(path):
@@ -59,11 +64,12 @@ def load(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
-def rising_edges(time, clock):
-    """Times at which the clock crosses half its swing going up, interpolated."""
-    threshold = 0.5 * (np.min(clock) + np.max(clock))
-    if np.max(clock) - np.min(clock) < 0.1:
-        raise MeterError("the clock does not toggle")
+def rising_edges(time, clock, threshold=None):
+    """Times at which the clock crosses half its swing (or threshold) going up, interpolated."""
+    if threshold is None:
+        threshold = 0.5 * (np.min(clock) + np.max(clock))
+        if np.max(clock) - np.min(clock) < 0.1:
+            raise MeterError("the clock does not toggle")
     above = clock >= threshold
     crossings = np.nonzero(~above[:-1] & above[1:])[0]
     fraction = (threshold - clock[crossings]) / (clock[crossings + 1] - clock[crossings])
@@ -77,12 +83,30 @@ def window(time, values, start, stop):
     return t, np.interp(t, time, values)
 
 
-def measure(waves, settle=20, cycles=100):
+def first_fire(waves, after):
+    """Time of the first rise of the fired column above half the clock's swing after a time."""
+    if FIRED not in waves:
+        raise MeterError(f"column {FIRED} missing, needed for the end of the first skip run")
+    clock = waves["v(clk)"]
+    time = waves["time"]
+    rises = rising_edges(time, waves[FIRED], threshold=0.5 * (np.min(clock) + np.max(clock)))
+    rises = rises[rises > after]
+    if not len(rises):
+        raise MeterError(f"no fire after {after * 1e6:.4g} us")
+    return rises[0]
+
+
+def measure(waves, settle=20, cycles=100, start_after=None):
     time = waves["time"]
     edges = rising_edges(time, waves["v(clk)"])
-    if len(edges) < settle + cycles + 1:
-        raise MeterError(f"{len(edges)} rising clock edges, {settle + cycles + 1} needed")
-    start, stop = edges[settle], edges[settle + cycles]
+    first = settle
+    skip_end = math.nan
+    if start_after is not None:
+        skip_end = first_fire(waves, start_after)
+        first = max(settle, int(np.searchsorted(edges, skip_end)))
+    if len(edges) < first + cycles + 1:
+        raise MeterError(f"{len(edges)} rising clock edges, {first + cycles + 1} needed")
+    start, stop = edges[first], edges[first + cycles]
 
     # both ammeters have their positive node on the side the current comes from
     t, vin = window(time, waves["v(vin)"], start, stop)
@@ -100,7 +124,8 @@ def measure(waves, settle=20, cycles=100):
     peak = max(np.max(waves["v(vout)"][inside]), np.max(vout))
     trough = min(np.min(waves["v(vout)"][inside]), np.min(vout))
     return Reading(eff_pct=100.0 * e_out / e_in, vout_mean=trapezoid(vout, t) / (stop - start),
-                   ripple_mv=1e3 * (peak - trough), e_in_pj=1e12 * e_in, e_out_pj=1e12 * e_out, cycles=cycles)
+                   ripple_mv=1e3 * (peak - trough), e_in_pj=1e12 * e_in, e_out_pj=1e12 * e_out, cycles=cycles,
+                   skip_end_us=1e6 * skip_end)
 
 
 def worst(readings):
@@ -119,14 +144,19 @@ def main(argv=None):
     parser.add_argument("waveform", nargs="?", help="default: conv.dat in $SIGNOFF_DIR")
     parser.add_argument("--settle", type=int, default=20)
     parser.add_argument("--cycles", type=int, default=100)
+    parser.add_argument("--start-after", type=float, default=None, metavar="SECONDS",
+                        help="start the window after the first fire that follows this time")
     args = parser.parse_args(argv)
     path = args.waveform or Path(os.environ.get("SIGNOFF_DIR", ".")) / "conv.dat"
     try:
-        reading = measure(load(path), args.settle, args.cycles)
+        reading = measure(load(path), args.settle, args.cycles, args.start_after)
     except MeterError as error:
         print(f"meter: {error}", file=sys.stderr)
         return 1
-    for name in ("eff_pct", "vout_mean", "ripple_mv", "e_in_pj", "e_out_pj"):
+    names = ["eff_pct", "vout_mean", "ripple_mv", "e_in_pj", "e_out_pj"]
+    if args.start_after is not None:
+        names.append("skip_end_us")
+    for name in names:
         value = getattr(reading, name)
         if not math.isfinite(value):
             print(f"meter: {name} is not finite", file=sys.stderr)

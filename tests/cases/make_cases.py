@@ -41,8 +41,20 @@ def capacitor_ramp(cycles=130, points=40, capacitance=500e-12, load=37.5e3):
     return np.column_stack([time, clock(time), vin, iin, vout, vout / load])
 
 
-def write(name, data, cut=None):
-    text = HEADER + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in data) + "\n"
+def late_first_fire(cycles=130, points=40, first=8.0e-6):
+    """The divider with a fired column: no group fires until the period that starts at 8 us,
+    then one 50 ns firing a period, its rise a quarter of the way through the clock's low
+    phase (half swing at 8.1125 us)."""
+    data = divider(cycles, points)
+    time = data[:, 0]
+    phase = (time / PERIOD) % 1.0
+    pulse = np.clip((phase - 0.2) / 0.05, 0.0, 1.0) - np.clip((phase - 0.3) / 0.05, 0.0, 1.0)
+    fired = np.where(time >= first, 0.75 * pulse, 0.0)
+    return np.column_stack([data, fired])
+
+
+def write(name, data, cut=None, header=HEADER):
+    text = header + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in data) + "\n"
     if cut is not None:
         text = text[:cut]
     (HERE / name).write_text(text)
@@ -61,6 +73,8 @@ def main():
     write("divider_truncated.dat", data, cut=int(len(whole) * 0.6) + 37)
 
     write("capacitor_ramp.dat", capacitor_ramp())
+
+    write("late_first_fire.dat", late_first_fire(), header=HEADER + " fired")
 
     garbled = (HERE / "divider.dat").read_text().splitlines()
     garbled[3000] = garbled[3000].replace("e-", "x-", 1)
