@@ -59,6 +59,8 @@ meas tran ctrl_unknown max v(xdut.xctrl.unknown) from=10n
 if ctrl_unknown > 0.5
   echo Error: controller output unknown while PGOOD is high
 end
+* 16 digits, since the steps that ngspice takes after a failed one can be a femtosecond long
+set numdgt=15
 set wr_singlescale
 set wr_vecnames
 * the sum of the group lines, for the end of the first skip run

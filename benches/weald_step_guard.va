@@ -11,6 +11,11 @@
 // non-finite device current, and ngspice then restarts every smaller step from that iterate
 // (doc/notes/top-timestep-nan.md). The guard holds the step short on those few nodes only.
 //
+// A node that drives a high-gain stage from a slow ramp (the delay line's last slow stage into
+// d4) can also be given a window, a band of the rail p to n, inside which its step carries it
+// by at most dvwin: the gain of the next stage rises so fast there that the slope of the last
+// step understates the next one.
+//
 // The slope is the derivative that the simulator's own integration gives: an internal node s
 // carries 1e-9 dV/dt (volts per nanosecond) through a 1 uS conductance, so that its charge
 // (1e-15 C per volt) stays far under chgtol and the guard adds no truncation-error bound of
@@ -18,20 +23,26 @@
 
 `include "disciplines.vams"
 
-module weald_step_guard(a, n);
-    inout a, n;
-    electrical a, n;
+module weald_step_guard(a, p, n);
+    inout a, p, n;
+    electrical a, p, n;
     electrical s;
     // largest change of V(a, n) in one step, V
     parameter real dvmax = 0.2 from (0:inf);
+    // the same inside the window lo to hi, as shares of V(p, n); no window by default
+    parameter real dvwin = 0.2 from (0:inf);
+    parameter real lo = 0 from [0:1];
+    parameter real hi = 0 from [0:1];
     // shortest step the guard asks for, s
     parameter real tmin = 20e-12 from (0:inf);
-    real slope;
+    real slope, share, dv;
     analog begin
         I(s) <+ 1e-6 * V(s);
         I(s) <+ -1e-6 * ddt(1e-9 * V(a, n));
         // V per ns; a floor of 0.1 mV/ns leaves the step to the simulator on a quiet node
         slope = abs(V(s));
-        $bound_step(max(dvmax / max(slope, 1e-4) * 1e-9, tmin));
+        share = V(a, n) / max(V(p, n), 0.1);
+        dv = (share > lo && share < hi) ? dvwin : dvmax;
+        $bound_step(max(dv / max(slope, 1e-4) * 1e-9, tmin));
     end
 endmodule

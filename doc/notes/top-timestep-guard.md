@@ -1,0 +1,25 @@
+# Time step guard on the nodes where regenerative switching starts
+
+The whole-circuit runs stopped with a time step too small because a step of about a nanosecond across a fast regenerative switch gave a non-finite Newton iterate, from which ngspice restarts every smaller step (top-timestep-nan.md). This note records the fix that was taken and the runs that judge it.
+
+## Why the steps grew so long
+
+The benches run with chgtol 1e-12 (design review W1), against a default of 1e-14. A node of a few femtofarads at 0.75 V holds under 1e-14 C, so its charge never sets the step: the local truncation error is judged on the large capacitors alone, and the step grows by doubling to a nanosecond or more across a quiet stretch. The switch then comes inside one step. In the noload run with the window guard of the first attempt below (controller on transistors, stop at 4.27 us), the last accepted step of 0.92 ns carried the delay line's third stage d3 from 0.06 to 0.31 V, just under the switching point of d4, and the next step of 1.8 ns would have taken d4, the sharpeners, CC and every flop of the controller through their switch at once. The kit's PSP model has no Newton limiting, so a linearisation of several high-gain stages at once can put an iterate tens of volts outside the rails.
+
+## Fix
+
+benches/weald_step_guard.va, compiled by `make` with OpenVAF and loaded by [spice] osdi in signoff/weald.toml, is a testbench element with no current into its node. It reads dV/dt of its node from the simulator's own integration and bounds the next step to dvmax divided by that slope (20 ps at the least). benches/top_bench.spice places one on each node where fast switching starts: d3, d4, d5 and ccb of the strobe generator, CC, DEC, and the power-good and OV buffer nodes pgxb and ovxb. A step then carries such a node by at most 0.2 V, so a switch that starts inside a step is met by short steps from the first accepted point in it. The circuit is unchanged.
+
+## Attempts
+
+1. A window guard: the step bounded to 50 ps while any of d4, d5, the comparator's buffer outputs high and low, DEC, pgxb and ovxb sat between 10% and 90% of VOUT. conv at fast_hot, 2:1, 0.60 V, 1 uA, which stopped at 17.77 us, ran to its end (54.2 us), and handoff at tt, which stopped at 39.77 us, ran to its end (0.766 V). noload still stopped, at 4.27 us in place of 3.36 us: the guarded nodes were still at their rails in the last accepted step, which d3 had carried to the switching point. The window guard also added 60% time points on a 3 us conv window.
+2. The slope guard above with dvmax 0.1 V on ten nodes (the window guard's nodes and d3, ccb, CC): noload ran through 4.27 us to the end of a 6 us window. On a 3 us window of conv at fast_hot, 2:1, 0.60 V, 1 uA it added 36% transient iterations (8,561 to 11,676); the comparator's buffer outputs alone gave a run with 21,722 iterations, most of them in failed steps, and were dropped.
+3. The slope guard with dvmax 0.2 V on the eight nodes listed under Fix: 9,466 transient iterations on the same window (+11%), 2,483 time points against 2,197. This is the one taken.
+
+## Results
+
+Judged over the signoff run of commit 6ff3db7 (the whole configuration, the schematic), which has 33 whole-circuit runs, and over the sixteen conv points of `make cosim-set` and the two crossed conv runs of `make crossed`, counted as runs that stopped with a time step too small. Before the fix the signoff run of commit 0b49868 stopped seven of its 33 whole-circuit runs, the sixteen-point set four of 16 and the crossed conv runs one of two.
+
+The figures are in the design review's W17 row.
+
+One conv run of the signoff run (fast_hot, 3:1, 0.30 V, 20 uA) ran to its end but gave no figure, because two of its time points, a femtosecond apart after a failed step at a CLK edge, printed as the same time in the waveform file, and the meter refuses a time that does not rise. conv now writes the file with 16 digits (`set numdgt=15`).
