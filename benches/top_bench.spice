@@ -34,17 +34,21 @@ shold hold OUT open 0 hold_switch
 * regenerative switching starts: the strobe's delay line and sharpeners, the strobe itself, the
 * comparator's decision, and the power-good and OV buffers, whose edges reset or stop the
 * controller. d3, the last slow stage of the delay line, moves by at most 30 mV a step while it
-* is between 0.2 and 0.6 of VOUT, where d4 switches. Without them a step of about a nanosecond
-* across such a switch could give a non-finite Newton iterate and stop the run (design review
-* W17). On a 3 us window of conv at fast_hot, 2:1, 0.60 V, 1 uA they add 11% transient
-* iterations; 0.1 V on every node added 22%.
+* is between 0.2 and 0.6 of VOUT, where d4 switches, and the power-good and OV buffer nodes take
+* steps of at most 0.2 ns while they are between 0.2 and 0.7 of VOUT, since the stage they drive
+* resets or stops the controller. Without them a step of about a nanosecond across such a switch
+* could give a non-finite Newton iterate and stop the run (design review W17). On a 3 us window
+* of conv at fast_hot, 2:1, 0.60 V, 1 uA they add 20% transient iterations.
 nsg_d3 xdut.xcore.xclkgen.d3 vout 0 step_guard_ramp
 nsg_d4 xdut.xcore.xclkgen.d4 vout 0 step_guard
 nsg_d5 xdut.xcore.xclkgen.d5 vout 0 step_guard
 nsg_ccb xdut.xcore.xclkgen.ccb vout 0 step_guard
 nsg_cc xdut.cc vout 0 step_guard
+nsg_hi xdut.xcore.xcmp.high vout 0 step_guard
+nsg_lo xdut.xcore.xcmp.low vout 0 step_guard
 nsg_dec xdut.dec vout 0 step_guard
-nsg_pg xdut.xcore.xpgood.pgxb vout 0 step_guard
-nsg_ov xdut.xcore.xpgood.ovxb vout 0 step_guard
+nsg_pg xdut.xcore.xpgood.pgxb vout 0 step_guard_trip
+nsg_ov xdut.xcore.xpgood.ovxb vout 0 step_guard_trip
 .model step_guard weald_step_guard dvmax=0.2
 .model step_guard_ramp weald_step_guard dvmax=0.2 dvwin=0.03 lo=0.2 hi=0.6
+.model step_guard_trip weald_step_guard dvmax=0.2 dvwin=0.03 lo=0.2 hi=0.7 twin=0.2n

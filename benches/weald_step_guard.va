@@ -13,8 +13,10 @@
 //
 // A node that drives a high-gain stage from a slow ramp (the delay line's last slow stage into
 // d4) can also be given a window, a band of the rail p to n, inside which its step carries it
-// by at most dvwin: the gain of the next stage rises so fast there that the slope of the last
-// step understates the next one.
+// by at most dvwin, and its step is at most twin long: the gain of the next stage rises so
+// fast there that the slope of the last step understates the next one, and a slow node that
+// drives a stage whose edge resets the controller (the power-good buffer) needs short steps
+// however slowly it moves.
 //
 // The slope is the derivative that the simulator's own integration gives: an internal node s
 // carries 1e-9 dV/dt (volts per nanosecond) through a 1 uS conductance, so that its charge
@@ -33,16 +35,19 @@ module weald_step_guard(a, p, n);
     parameter real dvwin = 0.2 from (0:inf);
     parameter real lo = 0 from [0:1];
     parameter real hi = 0 from [0:1];
+    parameter real twin = 1 from (0:inf);
     // shortest step the guard asks for, s
     parameter real tmin = 20e-12 from (0:inf);
-    real slope, share, dv;
+    real slope, share;
     analog begin
         I(s) <+ 1e-6 * V(s);
         I(s) <+ -1e-6 * ddt(1e-9 * V(a, n));
         // V per ns; a floor of 0.1 mV/ns leaves the step to the simulator on a quiet node
         slope = abs(V(s));
         share = V(a, n) / max(V(p, n), 0.1);
-        dv = (share > lo && share < hi) ? dvwin : dvmax;
-        $bound_step(max(dv / max(slope, 1e-4) * 1e-9, tmin));
+        if (share > lo && share < hi)
+            $bound_step(max(min(dvwin / max(slope, 1e-4) * 1e-9, twin), tmin));
+        else
+            $bound_step(max(dvmax / max(slope, 1e-4) * 1e-9, tmin));
     end
 endmodule
