@@ -21,4 +21,4 @@ Over the sixteen conv points of make cosim-set (tt and fast_hot, 54.2 us each), 
 
 ## What would remove it
 
-A step short enough that no regenerative node swings by more than a fraction of the rail inside one Newton solve would keep the iterates finite, but the 2 ns maximum step cost 45% more CPU time in the speed study and chgtol 1e-13 cost 2.2 times, against a CI budget that is already exceeded. A simulator that restores the accepted solution after a failed step, or predicts OSDI terminal voltages, would remove the persistence. The stopped rows stay on the pending list with the time of each stop.
+A step short enough that no regenerative node swings by more than a fraction of the rail inside one Newton solve would keep the iterates finite, but the 2 ns maximum step cost 45% more CPU time in the speed study and chgtol 1e-13 cost 2.2 times, against a CI budget that is already exceeded. A simulator that restores the accepted solution after a failed step, or predicts OSDI terminal voltages, would remove the persistence. The fix taken is a testbench element that bounds the step on the few nodes where such switching starts, so that no step carries a regenerative chain through its switch at once (top-timestep-guard.md).
