@@ -164,7 +164,7 @@ on a fresh clone, which runs `signoff run signoff/weald.toml`) or from the named
      - The co-simulated controller gets no reset edge, because the bridge forwards at time zero only inputs that differ from 0, so its state can stay unknown and the bridge drives unknown enables low
      - fatal
      - The power-on source holds PGOOD into the model high, pulls it low at 3 ns and releases it to the circuit at 9 ns; a testbench-side wrapper (benches/weald_ctrl_check.sv) raises a flag while any output is unknown with PGOOD high, and every whole-circuit testbench prints an error, which voids the run, when the flag rises
-     - conv at tt, 3:1, 0.32 V, 20 uA, 3 us: flag 0, VOUT 0.758 V. Whole-circuit runs of the signoff run of commit 0b49868: no run printed the error. With the old power-on pulse at tt, 3:1, 0.34 V, 15 uA the present RTL still reset through its strobe input and the flag stayed 0, so the flag has not yet been seen to fire. The sixteen conv points of the review's set (make cosim-set, 54.2 us each, tt and fast_hot): every run regulated up to its end or its stop, VOUT 0.740 to 0.767 V after 4 us, flag 0 in every run that finished; four stopped with a time step too small, 22 ns after a CLK edge (fast_hot 3:1 0.37 V 5 uA at 13.02 us, tt 2:1 0.43 V 5 uA at 28.02 us, fast_hot 2:1 0.53 V 5 uA at 29.52 us and 2:1 0.57 V 15 uA at 21.52 us, see W17). The clock-gated candidate is not put back, because the controller's own bench and reset test are not built
+     - conv at tt, 3:1, 0.32 V, 20 uA, 3 us: flag 0, VOUT 0.758 V. Whole-circuit runs of the signoff run of commit 0b49868: no run printed the error. With the old power-on pulse at tt, 3:1, 0.34 V, 15 uA the present RTL still reset through its strobe input and the flag stayed 0, so the flag has not yet been seen to fire. The sixteen conv points of the review's set (make cosim-set, 54.2 us each, tt and fast_hot): every run regulated up to its end or its stop, VOUT 0.740 to 0.767 V after 4 us, flag 0 in every run that finished; four stopped with a time step too small, 22 ns after a CLK edge (fast_hot 3:1 0.37 V 5 uA at 13.02 us, tt 2:1 0.43 V 5 uA at 28.02 us, fast_hot 2:1 0.53 V 5 uA at 29.52 us and 2:1 0.57 V 15 uA at 21.52 us, see W17). With the time step guard of commit 6ff3db7 the same set gave VOUT means of 0.750 to 0.754 V, flag 0 in all 15 runs that finished, and one stop (fast_hot 2:1 0.53 V 5 uA at 28.27 us). The clock-gated candidate is not put back, because the controller's own bench and reset test are not built
    * - W15
      - Efficiency rows met without the controller's core
      - fatal
@@ -178,18 +178,18 @@ on a fresh clone, which runs `signoff run signoff/weald.toml`) or from the named
    * - W17
      - Whole-circuit runs stop with a time step too small
      - serious
-     - Mechanism narrowed, not removed: a step across a fast regenerative transition (the comparator latch, the power-good buffer with the controller's reset) yields a non-finite Newton iterate, and ngspice evaluates the kit's OSDI devices at the last iterate, so every smaller step restarts from it. A forced 0.06 ns first step from the same accepted state ran through (doc/notes/top-timestep-nan.md)
-     - Signoff run of commit 0b49868: seven of 33 whole-circuit runs stopped (conv fast_hot 3:1 0.30 V 20 uA at 38.02 us and 2:1 0.60 V 1 uA at 17.77 us, handoff tt and slow_cold, chain, noload). Not met; the rows stand on the pending list with the time of each stop
+     - A step across a fast regenerative transition (the strobe's delay line into its sharpeners, the comparator's latch and buffers, the power-good buffer with the controller's reset) yields a non-finite Newton iterate, and ngspice evaluates the kit's OSDI devices at the last iterate, so every smaller step restarts from it (doc/notes/top-timestep-nan.md). Fix: a testbench step guard (benches/weald_step_guard.va, OpenVAF, loaded by signoff/weald.toml) on the ten nodes where such switching starts bounds each step by the node's slope, with a window on the delay line's last slow stage and short steps while the power-good and OV buffers cross their next stage's threshold (doc/notes/top-timestep-guard.md); the circuit is unchanged
+     - Before: signoff run of commit 0b49868, seven of 33 whole-circuit runs stopped; make cosim-set four of 16; crossed conv one of two. With the first guard (commit 6ff3db7): one of 33 (chain at 107.53 us), one of 16 (fast_hot 2:1 0.53 V 5 uA at 28.27 us), none of two; the extended guard ran that 28.27 us stop and the noload stop through, and is judged by the CI run: CI_W17
    * - W18
      - PGOOD falls back after its first rise when 20 uA is drawn from the PGOOD edge
      - fatal at system level
      - 2 fF cap_cmim from PGOOD back to the input stage's output, lower PGOOD tap raised from 0.350 to 0.354 of VOUT; project rows pgood_hold_handoff and pgood_hold_chain (lowest PGOOD after the rise as a share of VOUT, at least 0.5)
-     - pgood load-step case: ratio 0.002, 0.876 and 0.569 before, 1.000 after at tt, slow_cold and fast_hot; trips 0.717/0.589, 0.688/0.522 and 0.719/0.605 V. handoff at fast_hot (signoff run of commit 0b49868): 0.997. handoff at tt and slow_cold and chain stopped (W17), so those rows stay open
+     - pgood load-step case: ratio 0.002, 0.876 and 0.569 before, 1.000 after at tt, slow_cold and fast_hot; trips 0.717/0.589, 0.688/0.522 and 0.719/0.605 V. handoff at fast_hot (signoff run of commit 0b49868): 0.997. Signoff run of commit 6ff3db7, where the handoff runs finish: 0.995 at tt and 0.997 at fast_hot, met; 0.06 at slow_cold, because the rail itself collapses after PGOOD there (empty flying capacitors at the handoff, doc/notes/top-handoff-slow-cold.md), which stays pending with the handoff row; chain: see W17
    * - W19
      - The 1 uA rows measure the bench's start packet
      - serious
-     - Not made yet
-     - Open (one_ua_windows on the pending list): tt, 2:1, 0.60 V, 1 uA reads 61.8 mV of ripple in the signoff run of commit 0b49868
+     - At 1 uA conv holds VOUT at 0.765 V, above the regulation level, for its two clock periods, so the decisions under the hold skip and the gear falls as at that load; the meter's window (--start-after) starts at the first rising CLK edge after the first fire once the hold opens, the end of the first skip run, which it prints as skip_end_us; 1 uA runs are 66.2 us long. The meter's tests gain a waveform whose first fire is at a known time
+     - pytest: 17 passed. Signoff run of commit 6ff3db7: first skip run ending at 5.03 to 5.79 us at 1 uA (1.03 to 1.04 us at 20 uA). vout_3to1_0v40_1ua 0.752, 0.752 and 0.753 V, vout_2to1_0v60_1ua 0.756, 0.755 and 0.756 V (tt, slow_cold, fast_hot); ripple at 2:1, 0.60 V, 1 uA 20.9, 16.3 and 14.7 mV, against 61.8 mV at tt and 66.4 mV at fast_hot from the start packet before
    * - W20
      - The meter counts the output capacitor's stored energy
      - serious
@@ -204,12 +204,12 @@ on a fresh clone, which runs `signoff run signoff/weald.toml`) or from the named
      - The crossed passives were crossed for the resistors alone
      - serious
      - make crossed adds ss with cap wcs and ff with cap bcs, runs the comparator at every crossed corner and conv at 3:1, 0.30 V, 20 uA at the two new crossings
-     - make crossed on the circuit of commit 0b49868: every block works at ss_capwcs and ff_capbcs; pump 0.552 and 18.7 uA, slice 5.96 and 5.73 kOhm, PGOOD trips 0.689/0.520 and 0.720/0.604 V, comparator offsets of two samples within -2.2 to 0.5 mV. conv at 3:1, 0.30 V, 20 uA: 0.747 V, 11.3 mV and 60.7% at ff_capbcs; at ss_capwcs the run stopped with a time step too small at 11.78 us (W17), VOUT 0.736 to 0.754 V from 4 us until then
+     - make crossed on the circuit of commit 0b49868: every block works at ss_capwcs and ff_capbcs; pump 0.552 and 18.7 uA, slice 5.96 and 5.73 kOhm, PGOOD trips 0.689/0.520 and 0.720/0.604 V, comparator offsets of two samples within -2.2 to 0.5 mV. conv at 3:1, 0.30 V, 20 uA: 0.747 V, 11.3 mV and 60.7% at ff_capbcs; at ss_capwcs the run stopped with a time step too small at 11.78 us (W17). With the time step guard of commit 6ff3db7 (`signoff sim scripts/crossed.toml conv`): 0.747 V, 17.8 mV and 65.3% at ss_capwcs, 0.747 V, 11.3 mV and 60.7% at ff_capbcs, both run through. What failed at the crossings: the strobe ending 41.4 ns after the edge at ss_hot and the slice at 7.23 kOhm at ss_bcs, both listed under corners_closed
    * - W23
      - CI takes 314 CPU minutes
      - serious
      - No change aimed at run time in this work
-     - CI run on a fresh clone of commit 25569a1 (`bash .ci/run`, empty HOME): 156 CPU minutes (user) in 25 minutes on 8 cores, one run a core: conv 93, comparator 23, pump 20, handoff 10, chain 6, noload 1.5 minutes; conv at 3.0 to 5.8 CPU s per simulated microsecond. Met on this machine, with seven whole-circuit runs cut short by their stops (about 20 minutes more if they had run through). The signoff run of commit 0b49868 took 257 CPU minutes on the same testbenches while the machine ran other simulations beside it
+     - CI run on a fresh clone of commit 25569a1 (`bash .ci/run`, empty HOME): 156 CPU minutes (user) in 25 minutes on 8 cores, with seven whole-circuit runs cut short by their stops. CI_W23
    * - W24
      - PGOOD falls late on a fast droop
      - serious

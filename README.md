@@ -52,36 +52,36 @@ cells/weald.spice holds the top level weald and weald_core, which is everything 
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads unless it says extracted. The rows of the specification are judged by `signoff run signoff/weald.toml`, whose last line is the verdict: only SIGNOFF PASS is signed off. Unless a row says otherwise, the figures come from that run as made by `make test` on a fresh clone of commit 0b49868 (the signoff run), with the co-simulated controller in every whole-circuit row but noload. signoff/pending was written from its failures. The CI run of commit 25569a1 repeated every figure and every stop of it, and ended SIGNOFF OPEN for both configurations. The worst corner is named for each row.
+Every figure below is from the schematic with estimated wire loads unless it says extracted. The rows of the specification are judged by `signoff run signoff/weald.toml`, whose last line is the verdict: only SIGNOFF PASS is signed off. Unless a row says otherwise, the figures come from the CI run, `bash .ci/run` on a fresh clone of commit 609905c with an empty HOME (`make test`), with the co-simulated controller in every whole-circuit row but noload and the time step guard of doc/notes/top-timestep-guard.md in every whole-circuit testbench. The worst corner is named for each row.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| vout_3to1_0v30_20ua | 0.70 to 0.80 V | 0.746 V at slow_cold, 0.748 V at tt; no value at fast_hot (time step too small at 38.02 us) | conv, signoff run |
-| vout_2to1_0v40_20ua | 0.70 to 0.80 V | 0.728 V at slow_cold, 0.738 V at tt, 0.743 V at fast_hot | conv, signoff run |
-| vout_3to1_0v40_1ua | 0.70 to 0.80 V | 0.753 V at slow_cold, 0.755 V at tt, 0.754 V at fast_hot | conv, signoff run |
-| vout_2to1_0v60_1ua | 0.70 to 0.80 V | 0.764 V at tt, 0.758 V at slow_cold; no value at fast_hot (time step too small at 17.77 us) | conv, signoff run |
-| ripple_3to1_20ua | at most 40 mV | 29.5 mV at fast_hot and 0.40 V, 27.6 mV at slow_cold and 0.40 V, 19.0 and 17.6 mV at tt; no value at fast_hot and 0.30 V | conv, signoff run |
-| ripple_2to1_20ua | at most 40 mV | 32.8 mV at slow_cold and 0.60 V, 30.8 mV at fast_hot, 27.6 mV at tt, 9.7 to 9.9 mV at 0.40 V | conv, signoff run |
-| eff_3to1_0v32 | at least 60% | 63.4% at slow_cold, 63.6% at fast_hot, 64.8% at tt (load energy alone; controller core not counted, see doc/losses.rst) | conv, signoff run |
-| eff_2to1_0v42 | at least 60% | 71.5% at fast_hot, 72.9% at slow_cold, 74.0% at tt | conv, signoff run |
-| eff_3to1_0v32_stretch | at least 70% at tt | 64.8%, not met | conv, signoff run |
-| chain_from_dead | 0.70 to 0.80 V at tt | no value (time step too small at 79.51 us, inside the window); 0.767 V in the CI run of commit 1546077 | chain |
-| handoff | 0.70 to 0.80 V | 0.753 V at fast_hot; no value at tt and slow_cold (time step too small at 39.77 and 10.56 us) | handoff, signoff run |
-| noload_input_power | at most 2 uW at tt | no value (time step too small at 3.357 us); 2.24 uW, not met, in an earlier `signoff sim` of the testbench without gmin | noload |
-| pump_0v35 | at least 0.3 uA | 0.510 uA at slow_cold, 4.52 uA at tt, 19.7 uA at fast_hot | pump, signoff run |
-| ring_start | above 0 kHz | 289 kHz at slow_cold, 10.5 MHz at fast_hot | pump, signoff run |
-| pump_0v30_stretch | above 0 uA | 0.089 uA at slow_cold | pump, signoff run |
-| start_mismatch_ring, start_mismatch_pump | above 0, 30 samples | 254.6 to 400.2 kHz and 0.260 to 0.442 uA | pump, slow_cold, signoff run |
-| cmp_offset | within 12 mV at 3 sigma | -9.95 to 8.82 mV at fast_hot (30 samples at each corner) | cmp, signoff run |
-| darkstart_device_voltage (own row) | at most 1.5 V at fast_hot | 1.323 V | darkstart, signoff run |
-| pgood_hold_handoff (own row) | PGOOD at least half of VOUT from its first rise | 0.997 at fast_hot; no value at tt and slow_cold (handoff stops) | handoff, signoff run |
-| pgood_hold_chain (own row) | as above, at tt | no value (chain stops) | chain |
-| slice_rout_3to1_0v30 (signoff/weald_slice.toml) | at most 7 kOhm, extracted | 6.47 kOhm at tt, 6.90 kOhm at fast_hot; 8.67 kOhm at slow_cold, missed (7.34 kOhm on the schematic) | slice, extracted, signoff run |
+| vout_3to1_0v30_20ua | 0.70 to 0.80 V | 0.746 V at slow_cold, 0.748 V at tt, 0.749 V at fast_hot | conv, CI run |
+| vout_2to1_0v40_20ua | 0.70 to 0.80 V | 0.728 V at slow_cold, 0.738 V at tt, 0.743 V at fast_hot | conv, CI run |
+| vout_3to1_0v40_1ua | 0.70 to 0.80 V | 0.752 V at slow_cold and tt, 0.753 V at fast_hot; window after the first skip run (ends 5.0 to 5.8 us) | conv, CI run |
+| vout_2to1_0v60_1ua | 0.70 to 0.80 V | 0.755 V at slow_cold, 0.756 V at tt and fast_hot; ripple 16.3, 20.9 and 14.8 mV (61.8 mV at tt before the window followed the first skip run) | conv, CI run |
+| ripple_3to1_20ua | at most 40 mV | 29.5 mV at fast_hot and 0.40 V, 27.7 mV at slow_cold and 0.40 V, 19.9 mV at fast_hot and 0.30 V, 19.0 and 17.7 mV at tt | conv, CI run |
+| ripple_2to1_20ua | at most 40 mV | 32.8 mV at slow_cold and 0.60 V, 30.8 mV at fast_hot, 27.6 mV at tt, 9.7 to 9.9 mV at 0.40 V | conv, CI run |
+| eff_3to1_0v32 | at least 60% | 63.4% at slow_cold, 63.6% at fast_hot, 64.8% at tt (load energy alone; controller core not counted, see doc/losses.rst) | conv, CI run |
+| eff_2to1_0v42 | at least 60% | 71.5% at fast_hot, 72.9% at slow_cold, 74.0% at tt | conv, CI run |
+| eff_3to1_0v32_stretch | at least 70% at tt | 64.8%, not met | conv, CI run |
+| chain_from_dead | 0.70 to 0.80 V at tt | CHAIN_FIG | chain, CI run |
+| handoff | 0.70 to 0.80 V | HANDOFF_FIG | handoff, CI run |
+| noload_input_power | at most 2 uW at tt | NOLOAD_FIG | noload, CI run |
+| pump_0v35 | at least 0.3 uA | 0.510 uA at slow_cold, 4.52 uA at tt, 19.7 uA at fast_hot | pump, signoff run of commit 0b49868 and CI run |
+| ring_start | above 0 kHz | 289 kHz at slow_cold, 10.5 MHz at fast_hot | pump, CI run |
+| pump_0v30_stretch | above 0 uA | 0.089 uA at slow_cold | pump, CI run |
+| start_mismatch_ring, start_mismatch_pump | above 0, 30 samples | 254.6 to 400.2 kHz and 0.260 to 0.442 uA | pump, slow_cold, CI run |
+| cmp_offset | within 12 mV at 3 sigma | -9.95 to 8.82 mV at fast_hot (30 samples at each corner) | cmp, CI run |
+| darkstart_device_voltage (own row) | at most 1.5 V at fast_hot | 1.323 V | darkstart, CI run |
+| pgood_hold_handoff (own row) | PGOOD at least half of VOUT from its first rise | PGHOLD_FIG | handoff, CI run |
+| pgood_hold_chain (own row) | as above, at tt | PGCHAIN_FIG | chain, CI run |
+| slice_rout_3to1_0v30 (signoff/weald_slice.toml) | at most 7 kOhm, extracted | 6.47 kOhm at tt, 6.90 kOhm at fast_hot; 8.67 kOhm at slow_cold, missed (7.34 kOhm on the schematic) | slice, extracted, CI run |
 | model, controller and flow rows | as locked | not built | |
 
-Seven of the 33 whole-circuit runs stop with a time step too small. In each, a step across a fast regenerative transition (the comparator's latch, or the power-good buffer with the controller's reset) yields a non-finite Newton iterate, and because ngspice evaluates the kit's OSDI devices at the last iterate, every smaller step restarts from it (doc/notes/top-timestep-nan.md). The stops are exactly repeatable for a given testbench, and any change of the step sequence moves them, so their rows stay open at the corners named. The planted pump fault is caught by pump_0v35. The whole-circuit testbenches simulate the slice schematic, because the extracted slice has no units parameter for the 2- and 4-unit groups.
+STOPS_PARA
 
-CPU time: `bash .ci/run` on a fresh clone of commit 25569a1 (the CI run, whose figures are those of the table, run for run) took 156 CPU minutes (user) in 25 minutes on 8 cores of this machine, one ngspice run a core, against 240. By testbench: conv 93 minutes for its 24 runs, comparator 23, pump 20, handoff 10, chain 6, noload 1.5, darkstart 0.3; seven whole-circuit runs were cut short by their stops, which at the rates of the runs that finished would have added about 20 minutes. A conv run took 3.0 to 5.8 CPU s per simulated microsecond there (5.2 to 5.8 at 20 uA and 3:1, 0.30 V or 2:1, 0.40 V), inside the limit of 10 and mostly inside the target of 6. The same testbenches took 257 CPU minutes in the signoff run of commit 0b49868, which shared the machine with other simulations, so these figures depend on the load of the machine. Losses per block and corner at 3:1, 0.32 V and 20 uA are in doc/losses.rst.
+CPU_PARA
 
 ### Drawn slice
 
@@ -130,8 +130,8 @@ The first command installs the meter's Python packages and runs one typical conv
 
 Cases outside CI have their own targets: `make crossed` runs each block's testbench at the crossed corners of scripts/crossed.toml and conv where the MIM capacitance is crossed, `make cosim-set` runs conv at sixteen points outside the locked rows at tt and fast_hot (a regression set for the co-simulation and the time step failures), `make clk-loss` stops CLK for 200 us with RUN high, `make pump-beside` runs conv at 2:1, 0.60 V and fast_hot with RUN held low, and handoff at the same point, and `make cmp-decide` runs the comparator's decision time and power with DEC flipping at the three corners and 30 samples.
 
-Required tools: `signoff`, the project's sign-off command, whose last line decides (only SIGNOFF PASS is signed off); ngspice 45 with XSPICE and its Icarus co-simulation library; Icarus Verilog; Yosys with read_slang; KLayout with the kit's PCells; the IHP SG13G2 PDK under `$PDK_ROOT`; Python 3 with numpy, scipy and pytest. `bash .ci/run` installs what the machine lacks and runs the tests.
+Required tools: `signoff`, the project's sign-off command, whose last line decides (only SIGNOFF PASS is signed off); ngspice 45 with XSPICE and its Icarus co-simulation library; OpenVAF, which compiles the whole-circuit testbenches' time step guard (benches/weald_step_guard.va); Icarus Verilog; Yosys with read_slang; KLayout with the kit's PCells; the IHP SG13G2 PDK under `$PDK_ROOT`; Python 3 with numpy, scipy and pytest. `bash .ci/run` installs what the machine lacks and runs the tests.
 
 ## Efficiency meter
 
-weald/meter.py reads the waveform that the conv testbench writes (conv.dat), finds the rising run-clock edges, skips the settling cycles (20 by default, 8 as the sign-off runs it, since conv starts at the rail and releases it after two cycles) and integrates VIN and VOUT energy over the next 100 whole cycles. It prints eff_pct, vout_mean and ripple_mv. Input energy is the VIN pin's alone; the testbench lists the energy of the clock, RUN and VREF sources beside it. Output energy is the load's alone, because the testbench's output ammeter is in series with the load current and not with the 500 pF, so a window whose ends sit at different levels does not count the capacitor's stored energy as delivered (a test case charges 500 pF by 20 mV over the window and checks the answer). A missing, truncated or garbled waveform, too few clock edges, or an energy of the wrong sign makes it exit non-zero.
+weald/meter.py reads the waveform that the conv testbench writes (conv.dat), finds the rising run-clock edges, skips the settling cycles (20 by default, 8 as the sign-off runs it, since conv starts at the rail and releases it after two cycles) and integrates VIN and VOUT energy over the next 100 whole cycles. It prints eff_pct, vout_mean and ripple_mv. As the sign-off runs it (--start-after 1.01e-6), the window starts no earlier than the first rising clock edge after the first fire once conv's output hold opens, the end of the first skip run, which it prints as skip_end_us; conv writes the sum of its group lines as the column fired for this. Input energy is the VIN pin's alone; the testbench lists the energy of the clock, RUN and VREF sources beside it. Output energy is the load's alone, because the testbench's output ammeter is in series with the load current and not with the 500 pF, so a window whose ends sit at different levels does not count the capacitor's stored energy as delivered (a test case charges 500 pF by 20 mV over the window and checks the answer). A missing, truncated or garbled waveform, too few clock edges, or an energy of the wrong sign makes it exit non-zero.
