@@ -179,7 +179,7 @@ on a fresh clone, which runs `signoff run signoff/weald.toml`) or from the named
      - Whole-circuit runs stop with a time step too small
      - serious
      - A step across a fast regenerative transition (the strobe's delay line into its sharpeners, the comparator's latch and buffers, the power-good buffer with the controller's reset) yields a non-finite Newton iterate, and ngspice evaluates the kit's OSDI devices at the last iterate, so every smaller step restarts from it (doc/notes/top-timestep-nan.md). Fix: a testbench step guard (benches/weald_step_guard.va, OpenVAF, loaded by signoff/weald.toml) on the ten nodes where such switching starts bounds each step by the node's slope, with a window on the delay line's last slow stage and short steps while the power-good and OV buffers cross their next stage's threshold (doc/notes/top-timestep-guard.md); the circuit is unchanged
-     - Before: signoff run of commit 0b49868, seven of 33 whole-circuit runs stopped; make cosim-set four of 16; crossed conv one of two. With the first guard (commit 6ff3db7): one of 33 (chain at 107.53 us), one of 16 (fast_hot 2:1 0.53 V 5 uA at 28.27 us), none of two; the extended guard ran that 28.27 us stop and the noload stop through, and is judged by the CI run of commit 609905c, in which all 24 conv runs finished; its handoff, chain and noload runs had not finished when this was written, so the chain rows stay on the pending list
+     - Before: signoff run of commit 0b49868, seven of 33 whole-circuit runs stopped; make cosim-set four of 16; crossed conv one of two. With the first guard (commit 6ff3db7): one of 33 (chain at 107.53 us), one of 16 (fast_hot 2:1 0.53 V 5 uA at 28.27 us), none of two; the extended guard ran that 28.27 us stop and the noload stop through, and in the CI run of commit 609905c every one of the 33 whole-circuit runs ran to its end (chain 0.767 V, noload 2.160 uW, handoff 0.766, 0.389 and 0.753 V at tt, slow_cold and fast_hot). Met for the locked set
    * - W18
      - PGOOD falls back after its first rise when 20 uA is drawn from the PGOOD edge
      - fatal at system level
@@ -209,7 +209,7 @@ on a fresh clone, which runs `signoff run signoff/weald.toml`) or from the named
      - CI takes 314 CPU minutes
      - serious
      - No change aimed at run time in this work
-     - CI run on a fresh clone of commit 25569a1 (`bash .ci/run`, empty HOME): 156 CPU minutes (user) in 25 minutes on 8 cores, with seven whole-circuit runs cut short by their stops. Signoff run of commit 6ff3db7, by run folder: conv 123, comparator 27, pump 22, handoff 20, noload 14, chain 10 (stopped), darkstart 0.4 minutes, about 215 in all, with every conv run finished; the CPU time of the CI run of commit 609905c is not yet recorded
+     - CI run on a fresh clone of commit 25569a1 (`bash .ci/run`, empty HOME): 156 CPU minutes (user) in 25 minutes on 8 cores, with seven whole-circuit runs cut short by their stops. CI run on a fresh clone of commit 609905c, every whole-circuit run finished: 230 CPU minutes (user) in 38.5 minutes on 8 cores; by run folder conv 133 (4.6 to 7.0 CPU s per simulated us), comparator 24, pump 21, handoff 19, noload 18, chain 15, darkstart 0.3 minutes; under 240, with signoff/weald_slice.toml not reached in that run
    * - W24
      - PGOOD falls late on a fast droop
      - serious

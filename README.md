@@ -65,23 +65,23 @@ Every figure below is from the schematic with estimated wire loads unless it say
 | eff_3to1_0v32 | at least 60% | 63.4% at slow_cold, 63.6% at fast_hot, 64.8% at tt (load energy alone; controller core not counted, see doc/losses.rst) | conv, CI run |
 | eff_2to1_0v42 | at least 60% | 71.5% at fast_hot, 72.9% at slow_cold, 74.0% at tt | conv, CI run |
 | eff_3to1_0v32_stretch | at least 70% at tt | 64.8%, not met | conv, CI run |
-| chain_from_dead | 0.70 to 0.80 V at tt | no value in the signoff run of commit 6ff3db7 (time step too small at 107.53 us, at the comparator's precharge; guarded since); 0.767 V in the CI run of commit 1546077; the CI run of commit 609905c had not finished its chain run when this table was written | chain, CI run |
-| handoff | 0.70 to 0.80 V | 0.389 V at slow_cold, missed: the rail collapses after PGOOD because the slices reach it with empty flying capacitors (doc/notes/top-handoff-slow-cold.md); 0.766 V at tt and 0.753 V at fast_hot in the signoff run of commit 6ff3db7 | handoff, CI run |
-| noload_input_power | at most 2 uW at tt | 2.16 uW, missed, in the signoff run of commit 6ff3db7 (controller on transistors, 0.99 uW of it in the controller) | noload, CI run |
+| chain_from_dead | 0.70 to 0.80 V at tt | 0.767 V; PGOOD at 35.0 us, RUN at 44.0 us | chain, CI run |
+| handoff | 0.70 to 0.80 V | 0.389 V at slow_cold, missed: the rail collapses after PGOOD because the slices reach it with empty flying capacitors (doc/notes/top-handoff-slow-cold.md); 0.766 V at tt, 0.753 V at fast_hot | handoff, CI run |
+| noload_input_power | at most 2 uW at tt | 2.160 uW, missed (controller on transistors, about 0.99 uW of it in the controller) | noload, CI run |
 | pump_0v35 | at least 0.3 uA | 0.510 uA at slow_cold, 4.52 uA at tt, 19.7 uA at fast_hot | pump, signoff run of commit 0b49868 and CI run |
 | ring_start | above 0 kHz | 289 kHz at slow_cold, 10.5 MHz at fast_hot | pump, CI run |
 | pump_0v30_stretch | above 0 uA | 0.089 uA at slow_cold | pump, CI run |
 | start_mismatch_ring, start_mismatch_pump | above 0, 30 samples | 254.6 to 400.2 kHz and 0.260 to 0.442 uA | pump, slow_cold, CI run |
 | cmp_offset | within 12 mV at 3 sigma | -9.95 to 8.82 mV at fast_hot (30 samples at each corner) | cmp, CI run |
 | darkstart_device_voltage (own row) | at most 1.5 V at fast_hot | 1.323 V | darkstart, CI run |
-| pgood_hold_handoff (own row) | PGOOD at least half of VOUT from its first rise | 0.06 at slow_cold, missed (the rail collapses, see handoff); 0.995 at tt and 0.997 at fast_hot in the signoff run of commit 6ff3db7 | handoff, CI run |
-| pgood_hold_chain (own row) | as above, at tt | no value in the signoff run of commit 6ff3db7 (chain stopped); 1.000 at every corner in the pgood testbench's load-step case | chain, CI run |
+| pgood_hold_handoff (own row) | PGOOD at least half of VOUT from its first rise | 0.06 at slow_cold, missed (the rail collapses, see handoff); 0.995 at tt, 0.997 at fast_hot | handoff, CI run |
+| pgood_hold_chain (own row) | as above, at tt | 0.997 | chain, CI run |
 | slice_rout_3to1_0v30 (signoff/weald_slice.toml) | at most 7 kOhm, extracted | 6.47 kOhm at tt, 6.90 kOhm at fast_hot; 8.67 kOhm at slow_cold, missed (7.34 kOhm on the schematic) | slice, extracted, CI run |
 | model, controller and flow rows | as locked | not built | |
 
-Whole-circuit runs used to stop with a time step too small: a step of about a nanosecond across a fast regenerative switch gave a non-finite Newton iterate, from which ngspice restarts every smaller step (doc/notes/top-timestep-nan.md). A testbench step guard on the ten nodes where such switching starts (benches/weald_step_guard.va, compiled by `make` with OpenVAF) bounds each step by the node's slope; the circuit is unchanged (doc/notes/top-timestep-guard.md). Stops before it: 7 of the 33 locked whole-circuit runs, 4 of the 16 conv points of `make cosim-set`, 1 of the 2 crossed conv runs; with its first form (commit 6ff3db7): 1 of 33, 1 of 16, none of 2. In the CI run of commit 609905c, with its final form, all 24 conv runs finished; its handoff, chain and noload runs had not finished when this was written. The planted pump fault is caught by pump_0v35. The whole-circuit testbenches simulate the slice schematic, because the extracted slice has no units parameter for the 2- and 4-unit groups.
+Whole-circuit runs used to stop with a time step too small: a step of about a nanosecond across a fast regenerative switch gave a non-finite Newton iterate, from which ngspice restarts every smaller step (doc/notes/top-timestep-nan.md). A testbench step guard on the ten nodes where such switching starts (benches/weald_step_guard.va, compiled by `make` with OpenVAF) bounds each step by the node's slope; the circuit is unchanged (doc/notes/top-timestep-guard.md). Stops before it: 7 of the 33 locked whole-circuit runs, 4 of the 16 conv points of `make cosim-set`, 1 of the 2 crossed conv runs; with its first form (commit 6ff3db7): 1 of 33, 1 of 16, none of 2. In the CI run of commit 609905c, with its final form, every one of the 33 whole-circuit runs ran to its end. That run ended SIGNOFF FAIL only because two pending rows of the chain were no longer failing; they were removed. The planted pump fault is caught by pump_0v35. The whole-circuit testbenches simulate the slice schematic, because the extracted slice has no units parameter for the 2- and 4-unit groups.
 
-CPU time, by run folder (one ngspice thread a run, eight at a time), in the signoff run of commit 6ff3db7, which shared the machine with other runs near its end: conv 123 minutes for its 24 runs (all finished), comparator 27, pump 22, handoff 20, noload 14, chain 10 (stopped at 107.5 us), darkstart 0.4; about 215 minutes against the 240 that a 2-core machine finishes inside CI's 120 minutes. The guard adds about 20% transient iterations to a conv window, and the 1 uA runs are 12 us longer. Losses per block and corner at 3:1, 0.32 V and 20 uA are in doc/losses.rst.
+CPU time: the CI run of commit 609905c took 230 CPU minutes (user) in 38.5 minutes on 8 cores of this machine, one ngspice thread a run, against the 240 that a 2-core machine finishes inside CI's 120 minutes; it stopped before signoff/weald_slice.toml, which took a few minutes in earlier CI runs. By run folder: conv 133 minutes for its 24 runs, comparator 24, pump 21, handoff 19, noload 18, chain 15, darkstart 0.3. A conv run took 4.6 to 7.0 CPU s per simulated microsecond, inside the limit of 10; the guard adds about 20% transient iterations to a conv window, and the 1 uA runs are 12 us longer. Losses per block and corner at 3:1, 0.32 V and 20 uA are in doc/losses.rst.
 
 ### Drawn slice
 

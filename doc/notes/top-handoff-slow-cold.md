@@ -12,6 +12,10 @@ The slices reach PGOOD with empty flying capacitors. At rest the rest switches s
 
 The slice testbench, which fires a unit from the start of its run, gives 2.57 uA a unit at slow_cold with VIN 0.35 V and its output held at 0.62 V, and 3.21 uA at 0.66 V (`signoff sim signoff/weald.toml slice --corner slow_cold --at vin=0.35 --at vdd=0.58,0.62,0.66,0.70`), so sixteen units with charged capacitors carry the load; it is the start from empty ones that fails.
 
+## A check of the cause
+
+The same run with the radio's load switched on by RUN, 4.7 us after PGOOD, in place of PGOOD itself (a copy of the testbench, run from the CI run's folder of commit 609905c): the stage fills its capacitors in about 1.3 us, VOUT rises from 0.639 V at 10.5 us to 0.742 V at 11.5 us, and the window's mean is 0.754 V with the full 20 uA from RUN on. So the stage carries the load once its capacitors are charged. The same run shows a second fault: PGOOD fell to 0 V from about 11.2 to 12.3 us while VOUT rose through 0.70 to 0.74 V at about 0.1 V/us, which reset the controller once more (pgood_hold 0.006). That fast rise is a case for the power-good testbench.
+
 ## Fix
 
 Not made in this work. The candidates, for the corners issue: release the load only after the main stage has fired enough to fill its capacitors (PGOOD to the port gated by a controller output that rises after the first few decisions, or after the first skip, while the trip alone takes the controller out of reset); or keep the rest switches' boost alive before PGOOD. A first gear of eight units in place of four would fill all capacitors one decision sooner but leaves the empty-capacitor start in place. The handoff row, its PGOOD hold row and this failure stay on the pending list with the figures above.

@@ -21,8 +21,14 @@ benches/weald_step_guard.va, compiled by `make` with OpenVAF and loaded by [spic
 
 ## Results
 
-Judged over the signoff run of commit 6ff3db7 (the whole configuration, the schematic), which has 33 whole-circuit runs, and over the sixteen conv points of `make cosim-set` and the two crossed conv runs of `make crossed`, counted as runs that stopped with a time step too small. Before the fix the signoff run of commit 0b49868 stopped seven of its 33 whole-circuit runs, the sixteen-point set four of 16 and the crossed conv runs one of two.
+Counted as runs that stopped with a time step too small, on the schematic:
 
-The figures are in the design review's W17 row.
+| set | before (commit 0b49868) | first guard (commit 6ff3db7) | final guard (commit 4af78a3 and later) |
+|---|---|---|---|
+| whole-circuit runs of signoff/weald.toml | 7 of 33 | 1 of 33 (chain, 107.53 us) | 0 of 33, CI run of commit 609905c |
+| `make cosim-set`, 16 conv points | 4 of 16 | 1 of 16 (fast_hot, 2:1, 0.53 V, 5 uA, 28.27 us) | that point ran through (`signoff sim`); the whole set not rerun |
+| crossed conv, ss_capwcs and ff_capbcs | 1 of 2 | 0 of 2 | not rerun |
+
+With the final guard the CI run took 230 CPU minutes, conv at 4.6 to 7.0 CPU s per simulated microsecond, against 156 minutes with seven runs cut short before.
 
 One conv run of the signoff run (fast_hot, 3:1, 0.30 V, 20 uA) ran to its end but gave no figure, because two of its time points, a femtosecond apart after a failed step at a CLK edge, printed as the same time in the waveform file, and the meter refuses a time that does not rise. conv now writes the file with 16 digits (`set numdgt=15`).
