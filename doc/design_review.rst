@@ -164,7 +164,7 @@ on a fresh clone, which runs `signoff run signoff/weald.toml`) or from the named
      - The co-simulated controller gets no reset edge, because the bridge forwards at time zero only inputs that differ from 0, so its state can stay unknown and the bridge drives unknown enables low
      - fatal
      - The power-on source holds PGOOD into the model high, pulls it low at 3 ns and releases it to the circuit at 9 ns; a testbench-side wrapper (benches/weald_ctrl_check.sv) raises a flag while any output is unknown with PGOOD high, and every whole-circuit testbench prints an error, which voids the run, when the flag rises
-     - conv at tt, 3:1, 0.32 V, 20 uA, 3 us: flag 0, VOUT 0.758 V. Whole-circuit runs of the signoff run of commit 0b49868: no run printed the error. With the old power-on pulse at tt, 3:1, 0.34 V, 15 uA the present RTL still reset through its strobe input and the flag stayed 0, so the flag has not yet been seen to fire. The sixteen conv points of the review's set (make cosim-set, 54.2 us each, tt and fast_hot): every run regulated up to its end or its stop, VOUT 0.740 to 0.767 V after 4 us, flag 0 in every run that finished; four stopped with a time step too small, 22 ns after a CLK edge (fast_hot 3:1 0.37 V 5 uA at 13.02 us, tt 2:1 0.43 V 5 uA at 28.02 us, fast_hot 2:1 0.53 V 5 uA at 29.52 us and 2:1 0.57 V 15 uA at 21.52 us, see W17). With the time step guard of commit 6ff3db7 the same set gave VOUT means of 0.750 to 0.754 V, flag 0 in all 15 runs that finished, and one stop (fast_hot 2:1 0.53 V 5 uA at 28.27 us). The clock-gated candidate is not put back, because the controller's own bench and reset test are not built
+     - conv at tt, 3:1, 0.32 V, 20 uA, 3 us: flag 0, VOUT 0.758 V. Whole-circuit runs of the signoff run of commit 0b49868: no run printed the error. With the old power-on pulse at tt, 3:1, 0.34 V, 15 uA the present RTL still reset through its strobe input and the flag stayed 0, so the flag has not yet been seen to fire. The sixteen conv points of the review's set (make cosim-set, 54.2 us each, tt and fast_hot): every run regulated up to its end or its stop, VOUT 0.740 to 0.767 V after 4 us, flag 0 in every run that finished; four stopped with a time step too small, 22 ns after a CLK edge (fast_hot 3:1 0.37 V 5 uA at 13.02 us, tt 2:1 0.43 V 5 uA at 28.02 us, fast_hot 2:1 0.53 V 5 uA at 29.52 us and 2:1 0.57 V 15 uA at 21.52 us, see W17). With the time step guard of commit 6ff3db7 the same set gave VOUT means of 0.750 to 0.754 V, flag 0 in all 15 runs that finished, and one stop (fast_hot 2:1 0.53 V 5 uA at 28.27 us). With the final guard (commit 1f9e79a) all 16 ran to their end, VOUT means 0.750 to 0.754 V, flag 0 in every run. The clock-gated candidate is not put back, because the controller's own bench and reset test are not built
    * - W15
      - Efficiency rows met without the controller's core
      - fatal
@@ -179,7 +179,7 @@ on a fresh clone, which runs `signoff run signoff/weald.toml`) or from the named
      - Whole-circuit runs stop with a time step too small
      - serious
      - A step across a fast regenerative transition (the strobe's delay line into its sharpeners, the comparator's latch and buffers, the power-good buffer with the controller's reset) yields a non-finite Newton iterate, and ngspice evaluates the kit's OSDI devices at the last iterate, so every smaller step restarts from it (doc/notes/top-timestep-nan.md). Fix: a testbench step guard (benches/weald_step_guard.va, OpenVAF, loaded by signoff/weald.toml) on the ten nodes where such switching starts bounds each step by the node's slope, with a window on the delay line's last slow stage and short steps while the power-good and OV buffers cross their next stage's threshold (doc/notes/top-timestep-guard.md); the circuit is unchanged
-     - Before: signoff run of commit 0b49868, seven of 33 whole-circuit runs stopped; make cosim-set four of 16; crossed conv one of two. With the first guard (commit 6ff3db7): one of 33 (chain at 107.53 us), one of 16 (fast_hot 2:1 0.53 V 5 uA at 28.27 us), none of two; the extended guard ran that 28.27 us stop and the noload stop through, and in the CI run of commit 609905c every one of the 33 whole-circuit runs ran to its end (chain 0.767 V, noload 2.160 uW, handoff 0.766, 0.389 and 0.753 V at tt, slow_cold and fast_hot). Met for the locked set
+     - Before: signoff run of commit 0b49868, seven of 33 whole-circuit runs stopped; make cosim-set four of 16; crossed conv one of two. With the first guard (commit 6ff3db7): one of 33 (chain at 107.53 us), one of 16 (fast_hot 2:1 0.53 V 5 uA at 28.27 us), none of two; the extended guard ran that 28.27 us stop and the noload stop through, and in the CI run of commit 609905c every one of the 33 whole-circuit runs ran to its end (chain 0.767 V, noload 2.160 uW, handoff 0.766, 0.389 and 0.753 V at tt, slow_cold and fast_hot), and again in the CI run of commit 1f9e79a; make cosim-set with it: 0 of 16. Met for the locked set and the sixteen-point set
    * - W18
      - PGOOD falls back after its first rise when 20 uA is drawn from the PGOOD edge
      - fatal at system level

@@ -103,7 +103,7 @@ layout/weald_slice.py places the kit's PCells and draws the slice in 187.4 by 14
 | weald_cmp | offset of two samples within -3.4 to 0.6 mV at every corner | works |
 | weald_ctrl | unit sequence 4, 5, 6, 7, skip, 7, skip, skip at every corner; 0.84 to 1.41 uW | over the 0.25 uW budget everywhere |
 | weald_slice | 6.94, 4.66, 4.64, 4.66, 7.23, 5.96 and 5.73 kOhm on the open-circuit definition (3:1 at the corner's input, 0.30 V for ss and 0.60 V for ff) | misses 7 kOhm at ss_bcs, as at slow_cold |
-| whole circuit | conv at 3:1, 0.30 V, 20 uA: 0.747 V, 11.3 mV and 60.7% at ff_capbcs; at ss_capwcs the run stopped with a time step too small at 11.78 us, with VOUT between 0.736 and 0.754 V until then | works where it finishes |
+| whole circuit | conv at 3:1, 0.30 V, 20 uA with the time step guard (`signoff sim scripts/crossed.toml conv` on commit 1a6fd2b): 0.747 V, 17.8 mV and 65.3% at ss_capwcs, 0.747 V, 11.4 mV and 60.7% at ff_capbcs; before the guard the ss_capwcs run stopped at 11.78 us | works |
 
 Block testbenches with no locked row, from `signoff sim signoff/weald.toml BENCH --corner CORNER`:
 

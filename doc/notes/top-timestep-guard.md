@@ -26,9 +26,9 @@ Counted as runs that stopped with a time step too small, on the schematic:
 | set | before (commit 0b49868) | first guard (commit 6ff3db7) | final guard (commit 4af78a3 and later) |
 |---|---|---|---|
 | whole-circuit runs of signoff/weald.toml | 7 of 33 | 1 of 33 (chain, 107.53 us) | 0 of 33, CI run of commit 609905c |
-| `make cosim-set`, 16 conv points | 4 of 16 | 1 of 16 (fast_hot, 2:1, 0.53 V, 5 uA, 28.27 us) | that point ran through (`signoff sim`); the whole set not rerun |
-| crossed conv, ss_capwcs and ff_capbcs | 1 of 2 | 0 of 2 | not rerun |
+| `make cosim-set`, 16 conv points | 4 of 16 | 1 of 16 (fast_hot, 2:1, 0.53 V, 5 uA, 28.27 us) | 0 of 16 (commit 1f9e79a; VOUT means 0.750 to 0.754 V, unknown-output flag 0 in every run) |
+| crossed conv, ss_capwcs and ff_capbcs | 1 of 2 | 0 of 2 | 0 of 2 (commit 1a6fd2b; 0.747 V, 17.8 mV, 65.3% and 0.747 V, 11.4 mV, 60.7%) |
 
-With the final guard the CI run took 230 CPU minutes, conv at 4.6 to 7.0 CPU s per simulated microsecond, against 156 minutes with seven runs cut short before.
+The CI run of commit 1f9e79a repeated the 0 of 33. With the final guard the CI run of commit 609905c took 230 CPU minutes, conv at 4.6 to 7.0 CPU s per simulated microsecond, against 156 minutes with seven runs cut short before.
 
 One conv run of the signoff run (fast_hot, 3:1, 0.30 V, 20 uA) ran to its end but gave no figure, because two of its time points, a femtosecond apart after a failed step at a CLK edge, printed as the same time in the waveform file, and the meter refuses a time that does not rise. conv now writes the file with 16 digits (`set numdgt=15`).
