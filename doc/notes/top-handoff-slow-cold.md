@@ -16,6 +16,13 @@ The slice testbench, which fires a unit from the start of its run, gives 2.57 uA
 
 The same run with the radio's load switched on by RUN, 4.7 us after PGOOD, in place of PGOOD itself (a copy of the testbench, run from the CI run's folder of commit 609905c): the stage fills its capacitors in about 1.3 us, VOUT rises from 0.639 V at 10.5 us to 0.742 V at 11.5 us, and the window's mean is 0.754 V with the full 20 uA from RUN on. So the stage carries the load once its capacitors are charged. The same run shows a second fault: PGOOD fell to 0 V from about 11.2 to 12.3 us while VOUT rose through 0.70 to 0.74 V at about 0.1 V/us, which reset the controller once more (pgood_hold 0.006). That fast rise is a case for the power-good testbench.
 
+## Attempts
+
+Each was run as a copy of the handoff run folder of the CI run of commit 1f9e79a at slow_cold (`ngspice -b run.sp` in the copy), with the controller's RTL changed in the copy and recompiled for the co-simulation; nothing of them is in the project yet.
+
+1. First gear of eight units after reset (GearReset 7 in place of 3), so that every slice fires, and is boosted, at the first decision: no change, 0.389 V and PGOOD hold 0.064. Filling the capacitors one decision sooner does not beat the load.
+2. PGOOD at the port released only after the main stage's first skip, that is once VOUT has reached the regulation level: the trip alone takes the controller out of reset and enables the divider, and an AND of the trip and a new controller output READY (set at the first strobe that decides to skip, cleared by the trip's reset) drives the port, so the radio's load waits until the capacitors are full and the rail is at 0.75 V. The trip rose at 9.6 us, the port at 12.5 us, RUN at 17.3 us, and VOUT averaged 0.755 V over the window with PGOOD at 0.98 of VOUT or more from its rise: met. The window then ends at 72.35 us, past the testbench's 72 us, so the testbench needs a longer run.
+
 ## Fix
 
-Not made in this work. The candidates, for the corners issue: release the load only after the main stage has fired enough to fill its capacitors (PGOOD to the port gated by a controller output that rises after the first few decisions, or after the first skip, while the trip alone takes the controller out of reset); or keep the rest switches' boost alive before PGOOD. A first gear of eight units in place of four would fill all capacitors one decision sooner but leaves the empty-capacitor start in place. The handoff row, its PGOOD hold row and this failure stay on the pending list with the figures above.
+To be built: attempt 2, in the RTL (the READY output), the top level (the AND on VOUT from the kit's cells), the co-simulation wrapper and bridge, the transistor-level controller for ctrl and noload, the handoff testbench's length, and the port description (PGOOD rises once the trip has risen and the main stage has brought VOUT to its level). It changes the port's timing from the specification's wording, in which the detector's trip releases the load directly, and so goes with a row of the design review. Until it is built, the handoff row and its PGOOD hold row stay on the pending list with the figures above. Keeping the rest switches' boost alive before PGOOD was not tried.
