@@ -184,7 +184,7 @@ on a fresh clone, which runs `signoff run signoff/weald.toml`) or from the named
      - PGOOD falls back after its first rise when 20 uA is drawn from the PGOOD edge
      - fatal at system level
      - 2 fF cap_cmim from PGOOD back to the input stage's output, lower PGOOD tap raised from 0.350 to 0.354 of VOUT; project rows pgood_hold_handoff and pgood_hold_chain (lowest PGOOD after the rise as a share of VOUT, at least 0.5)
-     - pgood load-step case: ratio 0.002, 0.876 and 0.569 before, 1.000 after at tt, slow_cold and fast_hot; trips 0.717/0.589, 0.688/0.522 and 0.719/0.605 V. handoff at fast_hot (signoff run of commit 0b49868): 0.997. Signoff run of commit 6ff3db7, where the handoff runs finish: 0.995 at tt and 0.997 at fast_hot, met; 0.06 at slow_cold, because the rail itself collapses after PGOOD there (empty flying capacitors at the handoff, doc/notes/top-handoff-slow-cold.md), which stays pending with the handoff row; in a copied slow_cold run a port PGOOD released only after the main stage's first skip held at 0.98 with VOUT at 0.755 V, not built yet. Chain (CI runs of commits 609905c and 1f9e79a): 0.997, met
+     - pgood load-step case: ratio 0.002, 0.876 and 0.569 before, 1.000 after at tt, slow_cold and fast_hot; trips 0.717/0.589, 0.688/0.522 and 0.719/0.605 V. handoff at fast_hot (signoff run of commit 0b49868): 0.997. Signoff run of commit 6ff3db7, where the handoff runs finish: 0.995 at tt and 0.997 at fast_hot, met; 0.06 at slow_cold, because the rail itself collapses after PGOOD there (empty flying capacitors at the handoff, doc/notes/top-handoff-slow-cold.md), which stays pending with the handoff row; a port PGOOD released only after the main stage's first skip held at 0.98 with VOUT at 0.755 V at every corner, but deadlocked the chain testbench, whose radio clocks from PGOOD, and was not taken. Chain (CI runs of commits 609905c and 1f9e79a): 0.997, met
    * - W19
      - The 1 uA rows measure the bench's start packet
      - serious

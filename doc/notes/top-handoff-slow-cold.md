@@ -21,8 +21,8 @@ The same run with the radio's load switched on by RUN, 4.7 us after PGOOD, in pl
 Each was run as a copy of the handoff run folder of the CI run of commit 1f9e79a at slow_cold (`ngspice -b run.sp` in the copy), with the controller's RTL changed in the copy and recompiled for the co-simulation; nothing of them is in the project yet.
 
 1. First gear of eight units after reset (GearReset 7 in place of 3), so that every slice fires, and is boosted, at the first decision: no change, 0.389 V and PGOOD hold 0.064. Filling the capacitors one decision sooner does not beat the load.
-2. PGOOD at the port released only after the main stage's first skip, that is once VOUT has reached the regulation level: the trip alone takes the controller out of reset and enables the divider, and an AND of the trip and a new controller output READY (set at the first strobe that decides to skip, cleared by the trip's reset) drives the port, so the radio's load waits until the capacitors are full and the rail is at 0.75 V. The trip rose at 9.6 us, the port at 12.5 us, RUN at 17.3 us, and VOUT averaged 0.755 V over the window with PGOOD at 0.98 of VOUT or more from its rise: met. The window then ends at 72.35 us, past the testbench's 72 us, so the testbench needs a longer run.
+2. PGOOD at the port released only after the main stage's first skip, that is once VOUT has reached the regulation level: the trip alone takes the controller out of reset and enables the divider, and an AND of the trip and a new controller output READY (set at the first strobe that decides to skip, cleared by the trip's reset) drives the port, so the radio's load waits until the capacitors are full and the rail is at 0.75 V. The trip rose at 9.6 us, the port at 12.5 us, RUN at 17.3 us, and VOUT averaged 0.755 V over the window with PGOOD at 0.98 of VOUT or more from its rise: met. The window then ends at 72.35 us, past the testbench's 72 us, so the testbench needs a longer run. Built on a branch (the READY output in the RTL, an AND from the kit's cells on VOUT in the core, the co-simulation bridge, the transistor controller, handoff to 80 us), it gave handoff 0.766, 0.755 and 0.753 V and PGOOD hold 0.988, 0.982 and 0.993 at tt, slow_cold and fast_hot, and the ctrl testbench kept its unit pattern at 1.064 uW. But the chain testbench then never raised PGOOD: its radio starts CLK from PGOOD, as a radio powered from the rail would, and READY needs decisions, which need CLK. A port PGOOD that waits for the main stage deadlocks any radio that clocks only once released, so attempt 2 is not a fix and was not merged.
 
 ## Fix
 
-To be built: attempt 2, in the RTL (the READY output), the top level (the AND on VOUT from the kit's cells), the co-simulation wrapper and bridge, the transistor-level controller for ctrl and noload, the handoff testbench's length, and the port description (PGOOD rises once the trip has risen and the main stage has brought VOUT to its level). It changes the port's timing from the specification's wording, in which the detector's trip releases the load directly, and so goes with a row of the design review. Until it is built, the handoff row and its PGOOD hold row stay on the pending list with the figures above. Keeping the rest switches' boost alive before PGOOD was not tried.
+Not found yet. The load must stay released by the trip, so the main stage has to carry 20 uA from the trip on: its flying capacitors must be charged before it, with no run clock. The next attempt is to keep the rest switches' boost alive during cold start from the ring's phases (or another source that runs without CLK), so that the capacitors sit at VIN when PGOOD rises. Until then the handoff row and its PGOOD hold row stay on the pending list with the figures above.
