@@ -209,7 +209,7 @@ on a fresh clone, which runs `signoff run signoff/weald.toml`) or from the named
      - CI takes 314 CPU minutes
      - serious
      - No change aimed at run time in this work
-     - CI run on a fresh clone of commit 25569a1 (`bash .ci/run`, empty HOME): 156 CPU minutes (user) in 25 minutes on 8 cores, with seven whole-circuit runs cut short by their stops. CI run on a fresh clone of commit 609905c, every whole-circuit run finished: 230 CPU minutes (user) in 38.5 minutes on 8 cores; by run folder conv 133 (4.6 to 7.0 CPU s per simulated us), comparator 24, pump 21, handoff 19, noload 18, chain 15, darkstart 0.3 minutes; under 240, with signoff/weald_slice.toml not reached in that run. The CI run of commit 1f9e79a (both configurations, SIGNOFF OPEN) took 253 CPU minutes in 44 minutes with a 16-run conv set sharing the machine for its last 15 minutes; met only with the machine to itself
+     - CI run on a fresh clone of commit 25569a1 (`bash .ci/run`, empty HOME): 156 CPU minutes (user) in 25 minutes on 8 cores, with seven whole-circuit runs cut short by their stops. CI run on a fresh clone of commit 609905c, every whole-circuit run finished: 230 CPU minutes (user) in 38.5 minutes on 8 cores; by run folder conv 133 (4.6 to 7.0 CPU s per simulated us), comparator 24, pump 21, handoff 19, noload 18, chain 15, darkstart 0.3 minutes; under 240, with signoff/weald_slice.toml not reached in that run. The CI run of commit 1f9e79a (both configurations, SIGNOFF OPEN) took 253 CPU minutes in 44 minutes, and the CI run of commit e9969e5, with the machine to itself, 254 (conv 142); not met, the excess is conv's run time with the guard
    * - W24
      - PGOOD falls late on a fast droop
      - serious

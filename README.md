@@ -81,7 +81,7 @@ Every figure below is from the schematic with estimated wire loads unless it say
 
 Whole-circuit runs used to stop with a time step too small: a step of about a nanosecond across a fast regenerative switch gave a non-finite Newton iterate, from which ngspice restarts every smaller step (doc/notes/top-timestep-nan.md). A testbench step guard on the ten nodes where such switching starts (benches/weald_step_guard.va, compiled by `make` with OpenVAF) bounds each step by the node's slope; the circuit is unchanged (doc/notes/top-timestep-guard.md). Stops before it: 7 of the 33 locked whole-circuit runs, 4 of the 16 conv points of `make cosim-set`, 1 of the 2 crossed conv runs; with its first form (commit 6ff3db7): 1 of 33, 1 of 16, none of 2. In the CI run of commit 609905c, with its final form, every one of the 33 whole-circuit runs ran to its end. That run ended SIGNOFF FAIL only because two pending rows of the chain were no longer failing; they were removed. The planted pump fault is caught by pump_0v35. The whole-circuit testbenches simulate the slice schematic, because the extracted slice has no units parameter for the 2- and 4-unit groups.
 
-CPU time: the CI run of commit 609905c took 230 CPU minutes (user) in 38.5 minutes on 8 cores of this machine, one ngspice thread a run, against the 240 that a 2-core machine finishes inside CI's 120 minutes; it stopped before signoff/weald_slice.toml. The CI run of commit 1f9e79a, which ran both configurations, took 253 CPU minutes in 44 minutes, with `make cosim-set` sharing the cores for its last 15 minutes, so the 240 are met only when CI has the machine to itself; the excess is the whole-circuit run time, most of it conv (133 to 137 minutes). By run folder: conv 133 minutes for its 24 runs, comparator 24, pump 21, handoff 19, noload 18, chain 15, darkstart 0.3. A conv run took 4.6 to 7.0 CPU s per simulated microsecond, inside the limit of 10; the guard adds about 20% transient iterations to a conv window, and the 1 uA runs are 12 us longer. Losses per block and corner at 3:1, 0.32 V and 20 uA are in doc/losses.rst.
+CPU time: the CI run of commit 609905c took 230 CPU minutes (user) in 38.5 minutes on 8 cores of this machine, one ngspice thread a run, against the 240 that a 2-core machine finishes inside CI's 120 minutes; it stopped before signoff/weald_slice.toml. The CI runs of commits 1f9e79a and e9969e5, which ran both configurations, took 253 and 254 CPU minutes in 44 and 45 minutes (the second with the machine to itself), so the 240 are not met; the excess is the whole-circuit run time, most of it conv (133 to 142 minutes). By run folder: conv 133 minutes for its 24 runs, comparator 24, pump 21, handoff 19, noload 18, chain 15, darkstart 0.3. A conv run took 4.6 to 7.0 CPU s per simulated microsecond, inside the limit of 10; the guard adds about 20% transient iterations to a conv window, and the 1 uA runs are 12 us longer. Losses per block and corner at 3:1, 0.32 V and 20 uA are in doc/losses.rst.
 
 ### Drawn slice
 
