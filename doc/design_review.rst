@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reading and arithmetic only. Eleven findings
 (R1 to R11) were fixed in the architecture before any circuit was drawn, and four further
 cases (C1 to C4) came from a second reading of the plan. The first-cut circuit was then
-reviewed in turn, and its findings W1 to W13 follow the R and C rows, with W14 to W24 from the review of the corner runs. The table keeps each
+reviewed in turn, and its findings W1 to W13 follow the R and C rows, with W14 to W24 from the review of the corner runs, and D1 records a gap in the documents. The table keeps each
 failing case, its severity, the fix taken and the run that covers it. A result is given only
 where that run was made; every other entry says what is still to run. Figures are from the
 schematic with estimated wire loads. Whole-circuit figures come from the CI run (`bash .ci/run`
@@ -215,3 +215,8 @@ on a fresh clone, which runs `signoff run signoff/weald.toml`) or from the named
      - serious
      - Not made yet
      - Open
+   * - D1
+     - No document named the input source that every figure assumes
+     - minor
+     - The README's VIN row names it: 1 nF at the pin, fed through 10 Ohm
+     - Documents only

@@ -24,7 +24,7 @@ Every analog block is a hand-written transistor circuit on the kit's devices. Th
 
 | Port | Direction | Level | Description |
 |---|---|---|---|
-| VIN | supply in | 0.30 to 0.60 V | photovoltaic cell |
+| VIN | supply in | 0.30 to 0.60 V | photovoltaic cell; every figure assumes 1 nF at the pin, fed through 10 Ohm |
 | VOUT | supply out | 0.75 V | regulated rail, 0 to 20 uA; every block runs from it or from VIN |
 | VSS | ground | 0 V | |
 | CLK | in | radio rail | 2 MHz run clock, both edges used |
