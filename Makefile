@@ -8,7 +8,7 @@ CORNER ?= tt
 export TMPDIR := /tmp
 export TERM ?= xterm
 
-.PHONY: all setup ctrl layout test pytest signoff conv bench clk-loss pump-beside crossed cosim-set cmp-decide clean
+.PHONY: all setup ctrl ctrl-draw layout test pytest signoff conv bench clk-loss pump-beside crossed cosim-set cmp-decide clean
 
 all: ctrl
 
@@ -24,6 +24,11 @@ build/weald_ctrl.json: rtl/weald_ctrl.sv scripts/synth_ctrl.tcl
 
 build/weald_ctrl.spice: build/weald_ctrl.json scripts/ctrl_spice.py
 	$(PYTHON) scripts/ctrl_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+# the co-simulated controller's supply draw, measured on the synthesised netlist at the locked
+# corners; rerun after every change of the controller and commit benches/ctrl_draw.spice
+ctrl-draw: ctrl
+	$(PYTHON) scripts/ctrl_draw.py --config $(CONFIG) --out build/ctrl_draw --jobs 4
 
 # the drawn main-stage slice
 layout:

@@ -43,10 +43,11 @@ set num_threads=1
 save v(vout) v(pgood) v(clk) v(xdut.stop) v(xdut.xctrl.unknown)
 run
 
-* a controller output left unknown while PGOOD is high voids the run
+* a controller output left unknown while PGOOD is high, or a corner where the core's draw was
+* not measured, voids the run
 meas tran ctrl_unknown max v(xdut.xctrl.unknown) from=10n to=260u
 if ctrl_unknown > 0.5
-  echo Error: controller output unknown while PGOOD is high
+  echo Error: controller output unknown while PGOOD is high, or no measured core draw at this corner
 end
 * PGOOD falls once VOUT reaches the falling trip, and the pump lifts it back
 meas tran vout_min min v(vout) from=5u to=260u

@@ -50,14 +50,16 @@ xhold vout vout_hold v_op={vstart} v_start={vstart} t_open=1u
 .control
 set num_threads=1
 save v(clk) v(vin) i(vmeter_in) v(vout) i(vmeter_out) v(pgood) i(vclk) i(vrun) i(vref) v(clk_src) v(run_src) v(xdut.xctrl.unknown)
+save i(v.xdut.xctrl.xmodel.xdraw.vdraw)
 save v(xdut.xcore.ta0) v(xdut.xcore.ta1) v(xdut.xcore.ta2) v(xdut.xcore.ta3)
 save v(xdut.xcore.tb0) v(xdut.xcore.tb1) v(xdut.xcore.tb2) v(xdut.xcore.tb3)
 run
 
-* a controller output left unknown while PGOOD is high voids the run
+* a controller output left unknown while PGOOD is high, or a corner where the core's draw was
+* not measured, voids the run
 meas tran ctrl_unknown max v(xdut.xctrl.unknown) from=10n
 if ctrl_unknown > 0.5
-  echo Error: controller output unknown while PGOOD is high
+  echo Error: controller output unknown while PGOOD is high, or no measured core draw at this corner
 end
 * 16 digits, since the steps that ngspice takes after a failed one can be a femtosecond long
 set numdgt=15
@@ -75,6 +77,11 @@ let p_vref = -0.5*i(vref)
 meas tran e_clk integ p_clk from=4u to=54u
 meas tran e_run integ p_run from=4u to=54u
 meas tran e_vref integ p_vref from=4u to=54u
+* the controller core's draw from VOUT
+let p_ctrl = v(vout)*i(v.xdut.xctrl.xmodel.xdraw.vdraw)
+meas tran e_ctrl integ p_ctrl from=4u to=54u
+let ctrl_uw = e_ctrl/50e-6*1e6
+print ctrl_uw
 meas tran vout_min min v(vout) from=4u to=54u
 meas tran vout_max max v(vout) from=4u to=54u
 let e_clk_pj = e_clk*1e12

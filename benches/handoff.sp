@@ -56,10 +56,11 @@ set num_threads=1
 save v(vout) v(pgood) v(run) v(clk) v(vref) v(xdut.stop) v(xdut.xctrl.unknown)
 run
 
-* a controller output left unknown while PGOOD is high voids the run
+* a controller output left unknown while PGOOD is high, or a corner where the core's draw was
+* not measured, voids the run
 meas tran ctrl_unknown max v(xdut.xctrl.unknown) from=10n to=72u
 if ctrl_unknown > 0.5
-  echo Error: controller output unknown while PGOOD is high
+  echo Error: controller output unknown while PGOOD is high, or no measured core draw at this corner
 end
 meas tran t_pgood when v(pgood)=0.35 rise=1
 * The window starts 5 us after RUN. If RUN never rises, because PGOOD fell before the radio's

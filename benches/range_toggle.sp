@@ -39,10 +39,11 @@ set num_threads=1
 save v(vout) v(range) v(xdut.xctrl.unknown)
 run
 
-* a controller output left unknown while PGOOD is high voids the run
+* a controller output left unknown while PGOOD is high, or a corner where the core's draw was
+* not measured, voids the run
 meas tran ctrl_unknown max v(xdut.xctrl.unknown) from=10n to=60u
 if ctrl_unknown > 0.5
-  echo Error: controller output unknown while PGOOD is high
+  echo Error: controller output unknown while PGOOD is high, or no measured core draw at this corner
 end
 meas tran vout_before avg v(vout) from=10u to=20u
 meas tran peak_to3 max v(vout) from=20u to=40u

@@ -1,0 +1,29 @@
+* weald_ctrl_draw
+* Written by scripts/ctrl_draw.py (make ctrl-draw) from the ctrl testbench on transistors.
+* The controller's supply current as the co-simulated model's events ask for it: a
+* conductance for leakage, and per strobe, per changed gear bit and per changed port bit
+* the capacitance whose charge at VDD the synthesised netlist took. A corner that is not in
+* the table raises NODRAW, which the testbenches treat as a failed run.
+.subckt weald_ctrl_draw VDD VSS WINDOW GEAR0 GEAR1 PORT0 PORT1 PORT2 PORT3 NODRAW
+.param event_time=2e-08
+bgear gear VSS v=v(GEAR0) + 2*v(GEAR1)
+bport port VSS v=v(PORT0) + 2*v(PORT1) + 4*v(PORT2) + 8*v(PORT3)
+* tt
+.param tt_match={abs(sg13g2_lv_nmos_ctl - 1.208) < 0.01}
+.param tt_leak=6.3317e-09 tt_strobe=2.8392e-13 tt_gear=2.2710e-14 tt_port=6.0897e-14
+* slow_cold
+.param slow_cold_match={abs(sg13g2_lv_nmos_ctl - 0.4939) < 0.01}
+.param slow_cold_leak=2.4784e-10 slow_cold_strobe=2.7867e-13 slow_cold_gear=2.3842e-14 slow_cold_port=5.9396e-14
+* fast_hot
+.param fast_hot_match={abs(sg13g2_lv_nmos_ctl - 1.431) < 0.01}
+.param fast_hot_leak=2.8383e-07 fast_hot_strobe=3.0593e-13 fast_hot_gear=2.4883e-14 fast_hot_port=6.4192e-14
+vdraw VDD supply 0
+bdraw supply VSS i=v(supply)*(
++ (tt_match && abs(temper - 27) < 0.5) ? tt_leak + (tt_strobe + tt_gear*v(gear) + tt_port*v(port))*v(WINDOW)/event_time :
++ (slow_cold_match && abs(temper - 0) < 0.5) ? slow_cold_leak + (slow_cold_strobe + slow_cold_gear*v(gear) + slow_cold_port*v(port))*v(WINDOW)/event_time :
++ (fast_hot_match && abs(temper - 70) < 0.5) ? fast_hot_leak + (fast_hot_strobe + fast_hot_gear*v(gear) + fast_hot_port*v(port))*v(WINDOW)/event_time :
++ 0
++ )
+bknown known VSS v=((tt_match && abs(temper - 27) < 0.5) || (slow_cold_match && abs(temper - 0) < 0.5) || (fast_hot_match && abs(temper - 70) < 0.5)) ? 1 : 0
+bnodraw VSS NODRAW i=v(known) > 0.5 ? 0 : 2u
+.ends weald_ctrl_draw
