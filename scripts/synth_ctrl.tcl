@@ -1,7 +1,9 @@
 yosys -import
 set liberty $::env(LIBERTY)
 
-read_slang rtl/weald_ctrl.sv
+# the clock gates, the latches and the gates that CK reaches are kit cells placed in the RTL
+read_liberty -lib $liberty
+read_slang -D SYNTHESIS rtl/weald_ctrl.sv
 synth -top weald_ctrl -flatten
 dfflibmap -liberty $liberty
 

@@ -1,6 +1,6 @@
 # Controller clock gating
 
-The controller now keeps eight flops and one latch in place of sixteen flops. The bank outputs are no longer registers. Each bank has one flop holding its own last decision (fired_a, fired_b), which is cleared at the other bank's strobe, and the group lines are that flop ANDed with the shared gear. The gear law reads the last decision as the OR of the two flops. The strap copy for the reload is the ratio register of the bank now deciding, because strobes alternate between the banks and that register took the strap at the previous strobe. The decided flop, the two decision flops and the two ratio registers are each clocked by a NAND of CC with "input differs from output". A register that keeps its value therefore sees no clock. The three gear flops share one clock, whose enable is held in a sg13g2_dlhq_1 while CC is high and reaches the clock through a sg13g2_nor2b_1 after CC falls. Every flop is reset by PGOOD on its own RESET_B pin.
+The candidate of commit 5d756c5 kept eight flops and one latch in place of sixteen flops. The bank outputs are no longer registers. Each bank has one flop holding its own last decision (fired_a, fired_b), which is cleared at the other bank's strobe, and the group lines are that flop ANDed with the shared gear. The gear law reads the last decision as the OR of the two flops. The strap copy for the reload is the ratio register of the bank now deciding, because strobes alternate between the banks and that register took the strap at the previous strobe. The decided flop, the two decision flops and the two ratio registers are each clocked by a NAND of CC with "input differs from output". A register that keeps its value therefore sees no clock. The three gear flops share one clock, whose enable is held in a sg13g2_dlhq_1 while CC is high and reaches the clock through a sg13g2_nor2b_1 after CC falls. Every flop is reset by PGOOD on its own RESET_B pin.
 
 The first synthesis let abc fold CC into the compare logic (o21ai and a21o cells with CC on one input). Those cells switched on every strobe, and an inverter on CC fed one of the clocks. The NAND and NOR gates are now kit cells placed in the RTL under SYNTHESIS, and Icarus gets a plain assign in their place. The synthesis script reads the liberty file as a cell library for this. CC drives the NAND's bottom transistor, so the stack node between the two transistors does not charge while the gate is idle.
 
@@ -16,4 +16,4 @@ The 0.25 uW budget is not met. At tt a CC fall that moves the gear took 126 to 2
 
 The RTL was compared with the previous RTL in the Icarus testbench (CK every 250 ns, CC from 3 to 28 ns after each edge, DEC moving only while CC is high, rare RANGE and PGOOD changes). Two seeds of 400,000 edges gave 1,599,998 comparisons and no mismatch. A planted gear-law error gave 45,860 mismatches in 199,999 comparisons. The synthesised netlist with the kit's cell models gave no mismatch and no unknown output while PGOOD was high. That run used one seed of 100,000 edges with the kit's latch model, which starts unknown, and three seeds of 40,000 edges with a latch model that starts in a random state. The design relies on strobes alternating between the banks, as they do when every CLK edge carries a strobe. A missing strobe would make the gear law read a stale decision and strap.
 
-This controller was taken out of rtl/ again. In a CI run with it (`bash .ci/run` on a fresh clone of commit b163227, stopped once its conv runs were read) the co-simulated conv runs lost regulation: at tt, 3:1, 0.32 V and 20 uA VOUT fell at the load's rate from the opening of the bench's hold at 1 us and reached 0.690 V at 3 us, while the same 3 us deck with the previous RTL compiled in its place held VOUT between 0.740 and 0.756 V. The co-simulated RTL therefore fired no unit, although the Icarus comparison with the previous RTL and the ctrl testbench on transistors agreed. Those checks start with PGOOD low and raise it, whereas the co-simulation starts from an operating point with PGOOD already high and resets the model with a short power-on pulse through an AND gate, so the start is the first suspect, but the cause was not found. The sixteen-flop controller is back in place, and the design here stays a candidate until it runs in the whole-circuit testbenches.
+This controller was taken out of rtl/ again. In a CI run with it (`bash .ci/run` on a fresh clone of commit b163227, stopped once its conv runs were read) the co-simulated conv runs lost regulation: at tt, 3:1, 0.32 V and 20 uA VOUT fell at the load's rate from the opening of the bench's hold at 1 us and reached 0.690 V at 3 us, while the same 3 us deck with the previous RTL compiled in its place held VOUT between 0.740 and 0.756 V. The co-simulated RTL therefore fired no unit, although the Icarus comparison with the previous RTL and the ctrl testbench on transistors agreed. Those checks start with PGOOD low and raise it, whereas the co-simulation starts from an operating point with PGOOD already high. The co-simulated model got no falling PGOOD edge at time zero, so its flops never left their unknown start. benches/ctrl_cosim.spice now gives the model that edge. The sixteen-flop controller went back in place, and rtl/ now holds its successor, described in ctrl-power.md. Its group lines are also combinational, with a delay cell that makes the decision reach them after the gear.
