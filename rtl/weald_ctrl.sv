@@ -159,8 +159,8 @@ module weald_ctrl (
   logic fired_a_late, fired_b_late;
 
 `ifdef SYNTHESIS
-  sg13g2_dlygate4sd1_1 fired_a_delay (.A(fired_a), .X(fired_a_late));
-  sg13g2_dlygate4sd1_1 fired_b_delay (.A(fired_b), .X(fired_b_late));
+  sg13g2_dlygate4sd2_1 fired_a_delay (.A(fired_a), .X(fired_a_late));
+  sg13g2_dlygate4sd2_1 fired_b_delay (.A(fired_b), .X(fired_b_late));
 `else
   assign fired_a_late = fired_a;
   assign fired_b_late = fired_b;

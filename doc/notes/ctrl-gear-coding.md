@@ -4,4 +4,4 @@ A Gray-coded gear, in which a step toggles one flop, was tried with a clock and 
 
 A binary gear with a clock for each bit was worse. abc compared every gear bit with the last decision, so each change of the last decision switched five XOR gates, and a copy of the ctrl testbench with DEC moving inside the strobe gave 0.785 uW at fast_hot, against 0.650 uW for one shared gear clock on the same testbench.
 
-The gear is therefore binary, with one clock for the three flops and a sg13g2_dlygate4sd1_1 on each decision. No decode sits between the gear flops and the group lines. The margin between the last gear flop and the delayed decision is given in ctrl-power.md.
+The gear is therefore binary, with one clock for the three flops and a sg13g2_dlygate4sd2_1 on each decision. No decode sits between the gear flops and the group lines. The margin between the last gear flop and the delayed decision is given in ctrl-power.md.
