@@ -10,13 +10,13 @@ bgear gear VSS v=v(GEAR0) + 2*v(GEAR1)
 bport port VSS v=v(PORT0) + 2*v(PORT1) + 4*v(PORT2) + 8*v(PORT3)
 * tt
 .param tt_match={abs(sg13g2_lv_nmos_ctl - 1.208) < 0.01}
-.param tt_leak=6.3317e-09 tt_strobe=2.8392e-13 tt_gear=2.2710e-14 tt_port=6.0897e-14
+.param tt_leak=4.4610e-09 tt_strobe=2.5410e-14 tt_gear=3.8297e-14 tt_port=5.6035e-14
 * slow_cold
 .param slow_cold_match={abs(sg13g2_lv_nmos_ctl - 0.4939) < 0.01}
-.param slow_cold_leak=2.4784e-10 slow_cold_strobe=2.7867e-13 slow_cold_gear=2.3842e-14 slow_cold_port=5.9396e-14
+.param slow_cold_leak=1.9771e-10 slow_cold_strobe=2.4419e-14 slow_cold_gear=3.6904e-14 slow_cold_port=5.3718e-14
 * fast_hot
 .param fast_hot_match={abs(sg13g2_lv_nmos_ctl - 1.431) < 0.01}
-.param fast_hot_leak=2.8383e-07 fast_hot_strobe=3.0593e-13 fast_hot_gear=2.4883e-14 fast_hot_port=6.4192e-14
+.param fast_hot_leak=1.9861e-07 fast_hot_strobe=2.9830e-14 fast_hot_gear=3.9608e-14 fast_hot_port=5.8129e-14
 vdraw VDD supply 0
 bdraw supply VSS i=v(supply)*(
 + (tt_match && abs(temper - 27) < 0.5) ? tt_leak + (tt_strobe + tt_gear*v(gear) + tt_port*v(port))*v(WINDOW)/event_time :
