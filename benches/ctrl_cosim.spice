@@ -13,13 +13,17 @@ aread [CC CK DEC PGOOD RUN RANGE OV] [cc_d ck_d dec_d pgood_raw ru_d range_d ov_
 
 * power-on edge
 * The bridge starts every model input at 0 and passes on at time zero only the inputs that
-* differ, so PGOOD into the model is held high, pulled low and released to follow the circuit
-* after time zero. Only then does the model see a falling PGOOD and leave reset in a known state.
-vpower_on power_on VSS pwl(0 1 2n 1 3n 0 8n 0 9n 1)
-apower_on [power_on] [power_on_d] ctrl_read_on
+* differ, so PGOOD into the model is raised from 1 to 2 ns, pulled low and released to follow
+* the circuit at 9 ns, whatever the circuit's PGOOD is at the start. Only a falling PGOOD resets
+* the model's flops, as a low level resets the netlist's.
+vpower_on power_on VSS pwl(0 0 8n 0 9n 1)
+vprime prime VSS pwl(0 0 1n 0 1.5n 1 2n 1 2.5n 0)
+apower_on [power_on prime] [power_on_d prime_d] ctrl_read_on
 .model ctrl_read_on adc_bridge in_low=0.5 in_high=0.5 rise_delay=1n fall_delay=1n
-apg [pgood_raw power_on_d] pgood_d ctrl_and
+apg [pgood_raw power_on_d] pgood_on ctrl_and
 .model ctrl_and d_and rise_delay=1n fall_delay=1n
+aprime [pgood_on prime_d] pgood_d ctrl_or
+.model ctrl_or d_or rise_delay=1n fall_delay=1n
 
 * controller
 artl [cc_d ck_d dec_d pgood_d ru_d range_d ov_d]
