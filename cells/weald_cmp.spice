@@ -2,12 +2,12 @@
 .subckt weald_cmp VDD VSS FB VREF CC DEC
 
 * reference filter
-* a copy of the FB network of weald_fbdiv, 1.6 MOhm with 1.0 pF at the gate and 2.2 pF
+* a copy of the FB network of weald_fbdiv, 3.2 MOhm with 0.9 pF at the gate and 2.2 pF
 * behind a switch, so that both gates take the strobe's kickback with the same waveform
 * the nmos stands in for the divider's enable pmos, and its width is set for zero offset
 * at tt, where 0.6 um left -1.1 mV and no switch at all +2.3 mV
-xrref VREF ref VSS rhigh w=0.5u l=122.8u b=3 m=1
-xcrb ref VSS cap_cmim w=25.8u l=25.8u
+xrref VREF ref VSS rhigh w=0.5u l=122.8u b=7 m=1
+xcrb ref VSS cap_cmim w=24.4u l=24.4u
 xcrt ref reftop cap_cmim w=38.6u l=38.6u
 xmrsw reftop VDD VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 

@@ -9,15 +9,15 @@ xmenbp enb EN VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=
 xmen top enb VOUT VOUT sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ under 20 kohm, 0.3% of the string, charges 0.7 pf in about 15 ns
 
 * string, 1:2
-* about 2.4 MOhm over 4.8 MOhm keeps the string near 80 nW from 0.75 V
-xrtop top FB VSS rhigh w=0.5u l=183.8u b=3 m=1
-xrbot FB VSS VSS rhigh w=0.5u l=183.8u b=7 m=1
+* about 4.8 MOhm over 9.6 MOhm keeps the string near 40 nW from 0.75 V, 66 nW at fast_hot
+xrtop top FB VSS rhigh w=0.5u l=183.8u b=7 m=1
+xrbot FB VSS VSS rhigh w=0.5u l=183.8u b=15 m=1
 
 * compensation
-* 1.0 pF under FB swamps the comparator gate and wiring, and the top takes 2.2 pF
-* in place of 2.0 pF to balance about 0.1 pF of string capacitance on FB
+* 0.9 pF under FB swamps the comparator gate and wiring, and with the 2.2 pF on top it
+* balances about 0.2 pF of string capacitance on FB
 xctop top FB cap_cmim w=38.6u l=38.6u
-xcbot FB VSS cap_cmim w=25.8u l=25.8u
+xcbot FB VSS cap_cmim w=24.4u l=24.4u
 
 * wiring
 cfb FB VSS 5f
