@@ -83,7 +83,7 @@ on a fresh clone, which runs `signoff run signoff/weald.toml`) or from the named
    * - C2
      - A reference that comes after the first CLK edge makes every decision a skip and PGOOD cycles
      - serious
-     - Ports require VREF settled before the first CLK edge, with the comparator's 30 us reference settling
+     - Ports require VREF settled before the first CLK edge, with the comparator's 60 us reference settling
      - handoff with radio_boot=1 at tt (`signoff sim`; VREF 2 us and CLK and the 20 uA load 5 us after PGOOD): PGOOD at 8.71 us, RUN at 13.56 us, then VOUT collapsed, 0.392 V mean over the window and 0.81 V peak, as the failing case predicts (the waveforms were not examined), so the port rule is what prevents it. No design change makes the IP tolerate a late reference yet; listed
    * - C3
      - The drawn slice has no bench or limit after extraction

@@ -2,7 +2,7 @@
 
 WEALD is a dual-range step-up harvester interface for a quartz-free sensor radio, in transistor-level IP on IHP SG13G2. It takes an on-chip photovoltaic cell at 0.30 to 0.60 V and delivers a regulated 0.75 V rail at up to 20 uA. The main stage is a series-parallel switched-capacitor converter that multiplies by 3 (RANGE high, 0.30 to 0.40 V) or by 2 (RANGE low, 0.40 to 0.60 V). It is split into sixteen unit slices in two interleaved banks of groups of 1, 1, 2 and 4 units. The output is compared on both edges of the 2 MHz run clock, and each decision fires between one and eight units of the next bank, as set by a gear that follows the load. A subthreshold ring and a four-stage charge pump start the rail from 0 V, and a power-good detector hands it to the radio.
 
-Every analog block is a hand-written transistor circuit on the kit's devices. The controller is synthesisable SystemVerilog, synthesised to the kit's standard cells and simulated as their transistors in its own testbench and in noload. In the other whole-circuit testbenches its RTL is co-simulated, with every output driving the analog blocks through a kit buffer on VOUT. The unit slice is drawn by a klayout.db script and judged on its own extracted netlist; the whole-circuit testbenches still simulate its schematic. The model, the controller's own checks and flow, the datasheet and several corner cases are still open (signoff/pending).
+Every analog block is a hand-written transistor circuit on the kit's devices. The controller is synthesisable SystemVerilog, synthesised to the kit's standard cells and simulated as their transistors in its own testbench and in noload. In the other whole-circuit testbenches its RTL is co-simulated, with every output driving the analog blocks through a kit buffer on VOUT, and the co-simulation draws from VOUT the charge that the synthesised netlist takes on transistors for each strobe and each changed bit. The unit slice is drawn by a klayout.db script and judged on its own extracted netlist; the whole-circuit testbenches still simulate its schematic. The model, the controller's own checks and flow, the datasheet and several corner cases are still open (signoff/pending).
 
 ## Block diagram
 
@@ -30,7 +30,7 @@ Every analog block is a hand-written transistor circuit on the kit's devices. Th
 | CLK | in | radio rail | 2 MHz run clock, both edges used |
 | RUN | in | radio rail | high once the radio runs, ends cold start |
 | RANGE | in | strap | tied to VOUT for 3:1, to VSS for 2:1, valid before PGOOD |
-| VREF | in | 0.5 V | reference from the radio or bench; it must be settled before the first CLK edge, and the comparator's reference filter needs about 30 us after VREF is applied |
+| VREF | in | 0.5 V | reference from the radio or bench; it must be settled before the first CLK edge, and the comparator's reference filter needs about 60 us after VREF is applied |
 | PGOOD | out | VOUT | releases the load |
 
 The radio must not draw more than the cold-start pump current before its first CLK edge. From PGOOD on, with CLK running, the full 20 uA may be drawn.
@@ -42,13 +42,13 @@ The radio must not draw more than the cold-start pump current before its first C
 | weald_ring | cells/weald_ring.spice | VIN | five-stage ring with STOP, 0.35 um devices, PHI and PHIB buffers |
 | weald_pump | cells/weald_pump.spice | VIN | four cross-coupled stages, 8 x 12.1 pF cap_cmim, input switches bootstrapped from the other phase, 10 kOhm input resistor that bounds the dark-start peak |
 | weald_pgood | cells/weald_pgood.spice | VOUT | 20 MOhm rhigh string with switched taps and two trip stages, PGOOD and OV, 2 fF from PGOOD back to its input stage so that it holds through the radio's load step |
-| weald_fbdiv | cells/weald_fbdiv.spice | VOUT | rhigh 1:2 divider with 2.2 pF over 1.0 pF compensation, switched in at the top by PGOOD so that FB is two thirds of VOUT at once |
+| weald_fbdiv | cells/weald_fbdiv.spice | VOUT | rhigh 1:2 divider of 14.4 MOhm with 2.2 pF over 0.9 pF compensation, switched in at the top by PGOOD so that FB is two thirds of VOUT at once |
 | weald_cmp | cells/weald_cmp.spice | VOUT | StrongARM with 6 um2 NMOS pair, reference network that copies the divider's switched top capacitor, SR latch |
 | weald_clkgen | cells/weald_clkgen.spice | VOUT | CLK buffer, CC strobe from each CLK edge through a delay line (no RC timer), group lines gated by the clock phase |
-| weald_ctrl | rtl/weald_ctrl.sv | VOUT | decision at the end of each strobe for the bank that starts at that edge, gear, RANGE and bank registers, STOP, reset from PGOOD |
+| weald_ctrl | rtl/weald_ctrl.sv | VOUT | decision at the end of each strobe for the bank that starts at that edge, gear, STOP, reset from PGOOD; five flops (each bank's decision and the gear), each clocked only at a strobe that changes it, and two ratio latches; 56 cells, 510 transistors |
 | weald_slice | cells/weald_slice.spice, layout/weald_slice.py | VIN, VOUT | unit cell, two 12.5 pF cap_cmim (each two 91.2 x 45.6 um halves), eight switches with bootstrapped drivers, break-before-make from two rhigh timers, 25 transistors; the units parameter sizes a group; drawn, 187.4 x 147.0 um |
 
-cells/weald.spice holds the top level weald and weald_core, which is everything but the controller. `make` synthesises the controller with Yosys onto the sg13g2 standard cells and writes build/weald_ctrl.spice, which the ctrl and noload testbenches simulate as the cells' transistors, and compiles the RTL with Icarus, inside a testbench-side wrapper (benches/weald_ctrl_check.sv), into build/weald_ctrl_check.vvp for the co-simulation (benches/ctrl_cosim.spice). The co-simulated controller sees PGOOD high, then low, then following the circuit after time zero, so it leaves reset in a known state, and a run in which any controller output is unknown while PGOOD is high prints an error and gives no figures.
+cells/weald.spice holds the top level weald and weald_core, which is everything but the controller. `make` synthesises the controller with Yosys onto the sg13g2 standard cells and writes build/weald_ctrl.spice, which the ctrl and noload testbenches simulate as the cells' transistors, and compiles the RTL with Icarus, inside a testbench-side wrapper (benches/weald_ctrl_check.sv), into build/weald_ctrl_check.vvp for the co-simulation (benches/ctrl_cosim.spice). The co-simulated controller sees PGOOD high, then low, then following the circuit after time zero, so it leaves reset in a known state, and a run in which any controller output is unknown while PGOOD is high prints an error and gives no figures. Its supply draw comes from benches/ctrl_draw.spice, which `make ctrl-draw` writes from the ctrl testbench at the three locked corners (leakage, and charge per strobe, per changed gear bit and per changed output or DEC bit); the ctrl testbench runs the model beside the netlist and a project row holds their draws within 10% at every corner. A corner missing from that table voids the run in the same way.
 
 ## Results
 
