@@ -18,7 +18,11 @@ bport port VSS v=v(PORT0) + 2*v(PORT1) + 4*v(PORT2) + 8*v(PORT3)
 .param fast_hot_match={abs(sg13g2_lv_nmos_ctl - 1.431) < 0.01}
 .param fast_hot_leak=1.9861e-07 fast_hot_strobe=2.9830e-14 fast_hot_gear=3.9608e-14 fast_hot_port=5.8129e-14
 vdraw VDD supply 0
-bdraw supply VSS i=v(supply)*(
+* The draw is zero at the operating point and comes in from 10 to 14 ns, before the first
+* strobe can end, so that the operating point is the circuit's alone: with the leakage in it,
+* conv at slow_cold, 3:1, 0.30 V found no operating point (doc/notes/top-operating-point-draw.md).
+vdraw_on draw_on VSS pwl(0 0 10n 0 14n 1)
+bdraw supply VSS i=v(draw_on)*v(supply)*(
 + (tt_match && abs(temper - 27) < 0.5) ? tt_leak + (tt_strobe + tt_gear*v(gear) + tt_port*v(port))*v(WINDOW)/event_time :
 + (slow_cold_match && abs(temper - 0) < 0.5) ? slow_cold_leak + (slow_cold_strobe + slow_cold_gear*v(gear) + slow_cold_port*v(port))*v(WINDOW)/event_time :
 + (fast_hot_match && abs(temper - 70) < 0.5) ? fast_hot_leak + (fast_hot_strobe + fast_hot_gear*v(gear) + fast_hot_port*v(port))*v(WINDOW)/event_time :

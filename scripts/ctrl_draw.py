@@ -82,11 +82,15 @@ def draw_file(table):
         terms.append((f"({name}_match && abs(temper - {corner['temp']}) < 0.5)", name))
 
     lines.append("vdraw VDD supply 0")
+    lines.append("* The draw is zero at the operating point and comes in from 10 to 14 ns, before the first")
+    lines.append("* strobe can end, so that the operating point is the circuit's alone: with the leakage in it,")
+    lines.append("* conv at slow_cold, 3:1, 0.30 V found no operating point (doc/notes/top-operating-point-draw.md).")
+    lines.append("vdraw_on draw_on VSS pwl(0 0 10n 0 14n 1)")
     current = "+ 0"
     for condition, name in reversed(terms):
         current = (f"+ {condition} ? {name}_leak + ({name}_strobe + {name}_gear*v(gear)"
                    f" + {name}_port*v(port))*v(WINDOW)/event_time :\n{current}")
-    lines.append("bdraw supply VSS i=v(supply)*(")
+    lines.append("bdraw supply VSS i=v(draw_on)*v(supply)*(")
     lines.extend(current.splitlines())
     lines.append("+ )")
     known = " || ".join(condition for condition, _ in terms)
