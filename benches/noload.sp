@@ -36,8 +36,9 @@ xhold vout vout_hold v_op=0.55 v_start=0.74 t_lift=0.4u t_open=0.5u
 
 .include top_bench.spice
 
-* the thirteenth firing comes about 24 us in at tt, so the run ends at 28 us
-.tran 10n 28u
+* at tt the fifth firing comes at 21.8 us, once VOUT has sunk to where the loop fires, and the
+* thirteenth at 30.8 us; the run ends at 50 us
+.tran 10n 50u
 .control
 set num_threads=1
 save v(vin) i(vmeter_in) v(vout) v(xdut.xcore.ta0) v(xdut.xcore.tb0)

@@ -64,7 +64,7 @@ on a fresh clone, which runs `signoff run signoff/weald.toml`) or from the named
      - Clocking and logic power 2.5 times too low
      - serious
      - Gated group lines in the clock generator, bank registers clocked only in their own half-period
-     - clkgen 0.21 uW plus 0.44 uW of line charge and ctrl 0.99 uW at tt. Efficiency 62.4% (3:1, 0.32 V) and 71.9% (2:1, 0.42 V) at tt in the CI run. noload gives no value yet
+     - clkgen 0.21 uW plus 0.44 uW of line charge at tt; the controller 0.774 uW at the activity of a 20 uA run (conv, CI run of commit dfa265c, see W15); noload 1.798 uW at tt (see W3)
    * - R10
      - CI time of the whole-circuit runs
      - serious
@@ -104,12 +104,12 @@ on a fresh clone, which runs `signoff run signoff/weald.toml`) or from the named
      - Efficiency at 3:1, 0.32 V, 20 uA about 56% at tt and 54% at slow_cold by budget
      - fatal
      - Leaner slice with less gate charge, capacitor B's bottom plate on its less swinging node, stronger S6 drive from a coupling capacitor; the slice testbench now counts the group line
-     - slice, 3:1, 0.32 V, line drive counted, outputs held at 0.70 to 0.80 V: 65.9% at tt, 64.5% at slow_cold, 66.7% at fast_hot per firing, so 66% is met only at fast_hot. With the outputs at the corner's vdd (the testbench now in use) slow_cold gives 63.7% at 0.30 V; fast_hot was not rerun on the schematic. Fixed draw from VOUT at tt: clock generator 0.21 uW plus 0.44 uW of line charge, controller 0.99 uW, comparator 0.25 uW, so 0.7 uW is not met. conv efficiency in the CI run of commit 1546077: 64.3, 62.9 and 62.2% at 3:1, 0.32 V and tt, slow_cold, fast_hot (met), 73.3, 72.7 and 70.4% at 2:1, 0.42 V. The loss table (doc/losses.rst) puts the fixed draw from VOUT at 1.49, 1.22 and 2.12 uW, and with the controller's core counted the 3:1 figure would fall to about 60.3, 59.6 and 56.9%
+     - slice, 3:1, 0.32 V, line drive counted, outputs held at 0.70 to 0.80 V: 65.9% at tt, 64.5% at slow_cold, 66.7% at fast_hot per firing, so 66% is met only at fast_hot. With the outputs at the corner's vdd (the testbench now in use) slow_cold gives 63.7% at 0.30 V; fast_hot was not rerun on the schematic. Fixed draw from VOUT at tt: clock generator 0.21 uW plus 0.44 uW of line charge, controller 0.774 uW at the activity of a 20 uA run, comparator 0.25 uW, so 0.7 uW is not met. conv, with the controller's draw counted, in the CI run of commit dfa265c: 61.99, 60.52 and 60.09% at 3:1, 0.32 V and tt, slow_cold, fast_hot, 70.57, 69.56 and 67.57% at 2:1, 0.42 V (met); losses per block in doc/losses.rst
    * - W3
      - No-load input power about 2.2 to 3 uW against 2 uW
      - fatal
      - noload runs the controller on transistors, starts under the falling trip so that PGOOD resets the flops, and is lifted through the rising trip by its bench source; KLU with the default charge tolerance
-     - noload at tt (`signoff sim`, final testbench): 2.24 uW over eight pulse groups, VOUT 0.7495 V at both ends of the window; 2.13 uW with the previous slice, pump and comparator. In the CI run the KLU deck stopped at the input node 2.2 us in, so the testbench keeps the Sparse solver. Not met; the controller's 0.99 uW is the largest part
+     - noload at tt, the deck of the final commit run to 50 us by ngspice: 1.798 uW from the fifth to the thirteenth firing (21.78 to 30.78 us), met, with VOUT rising from 0.736 to 0.744 V over the window. The KLU deck once stopped at the input node 2.2 us in, so the testbench keeps the Sparse solver
    * - W4
      - FB sits at VOUT while PGOOD is low and takes about 5 us to reach two thirds of VOUT, so the first decisions after PGOOD are skips
      - fatal
@@ -143,8 +143,8 @@ on a fresh clone, which runs `signoff run signoff/weald.toml`) or from the named
    * - W10
      - A co-simulated controller can hide a failing efficiency row
      - serious
-     - Not made yet. A controller with eight flops and one latch, each register clocked only when its value changes, drew 0.626, 0.530 and 0.923 uW at tt, slow_cold and fast_hot on the ctrl testbench against 0.995, 0.841 and 1.406 uW, and matched the present RTL in Icarus, but fired no unit when co-simulated in conv, so it was taken out again (doc/notes/ctrl-clock-gating.md). A latch-only version was dropped for a reset race at PGOOD (doc/notes/ctrl-latch-reset-race.md)
-     - ctrl at the crossed corners: 0.84 to 1.41 uW; the present controller draws 0.995 uW at tt. The two project rows are listed as pending
+     - The co-simulation draws from VOUT the charge that the synthesised netlist takes on transistors for each strobe and each changed bit (W15); the two project rows of W10 as planned (0.25 uW, 61.5%) are not built (core_power_rows)
+     - ctrl in the CI run of commit dfa265c: 0.388, 0.324 and 0.589 uW at tt, slow_cold and fast_hot on its decision pattern, the co-simulated draw within 0.8% of the netlist's (row ctrl_draw_model)
    * - W11
      - Before RUN at 0.60 V the pump swamps regulation
      - serious
@@ -158,7 +158,7 @@ on a fresh clone, which runs `signoff run signoff/weald.toml`) or from the named
    * - W13
      - The CI time budget did not close
      - serious
-     - Run time taken down by design (W1); run limits of 30 minutes for conv, 40 for handoff and noload and 60 for chain
+     - Run time taken down by design (W1); run limits of 30 minutes for conv, 40 for handoff, 60 for chain and 150 for noload, whose run reaches 50 us
      - CI run on a fresh clone of commit 1546077: 477 CPU minutes (user) in 86 minutes on 8 cores, against 240. By run folder (one thread a run, eight at a time): 24 conv runs 309 minutes, 90 comparator samples 67 (113 before the decision-time run left the samples), 36 pump runs 56, three handoff runs 38 (two stopped early), chain 30, noload 4 (stopped early), darkstart 1. The run ended SIGNOFF FAIL on three rows whose runs gave no value and were not listed yet, so make stopped before signoff/weald_slice.toml. Not met; the excess is the whole-circuit run time of W1
    * - W14
      - The co-simulated controller gets no reset edge, because the bridge forwards at time zero only inputs that differ from 0, so its state can stay unknown and the bridge drives unknown enables low
@@ -168,8 +168,8 @@ on a fresh clone, which runs `signoff run signoff/weald.toml`) or from the named
    * - W15
      - Efficiency rows met without the controller's core
      - fatal
-     - Not made yet (controller that clocks only what changes, rows of W10)
-     - Open (core_power_rows on the pending list)
+     - conv draws the core's measured charge; five-flop controller clocks only what changes; divider string doubled
+     - conv, CI run of commit dfa265c: 61.99, 60.52, 60.09% at 3:1, 0.32 V
    * - W16
      - The slice's output-resistance figure is a slope between held outputs, not the open-circuit definition of the row
      - serious

@@ -31,32 +31,27 @@ The main stage delivers 15 uW (20 uA at 0.75 V) at this point. Each unit firing 
      - 0.189 uW
      - 0.353 uW
      - cmp with decide=1, nominal
-   * - Controller core, decision pattern of a 20 uA run
-     - 0.995 uW
-     - 0.841 uW
-     - 1.406 uW
-     - ctrl
+   * - Controller core at the activity of this run (co-simulated draw, measured on the synthesised netlist)
+     - 0.774 uW
+     - 0.788 uW
+     - 0.885 uW
+     - conv, CI run
    * - Power-good string and stages at the corner's rail
      - 0.041 uW
      - 0.020 uW
      - 0.094 uW
      - pgood
    * - Fixed draw from VOUT (clock generator, comparator, controller, power-good)
-     - 1.49 uW
-     - 1.22 uW
-     - 2.12 uW
+     - 1.27 uW
+     - 1.17 uW
+     - 1.59 uW
      - sum of the rows above
-   * - Whole circuit, conv efficiency (controller co-simulated, so its core is not counted)
-     - 64.3%
-     - 62.9%
-     - 62.2%
+   * - Whole circuit, conv efficiency with the controller's draw from VOUT
+     - 61.99%
+     - 60.52%
+     - 60.09%
      - conv, CI run
-   * - Whole circuit with the controller's core drawn from VOUT, estimated as conv times 15/(15 + P)
-     - 60.3%
-     - 59.6%
-     - 56.9%
-     - conv and ctrl
 
-Each block row is a `signoff sim signoff/weald.toml BENCH --corner CORNER` run of the testbench named beside it on the present circuit: clkgen, cmp (decide=1, no mismatch), ctrl and pgood at commit f22204d's circuit, and the slice rows from the slice testbench runs of the slice with 25 transistors at 3:1 and 0.32 V with its outputs held at 0.70, 0.75 and 0.80 V at every corner. The conv row is the CI run of commit 1546077. The clock generator's lines are those of the slice row as well, seen from the clock generator's supply. The comparator and controller rows run at 4 MHz of strobes, as at 20 uA. The feedback divider's string, the stopped ring and pump, and the leakage of the resting slices are not measured by their testbenches and are not in the table.
+The clock generator, comparator and power-good rows are `signoff sim signoff/weald.toml BENCH --corner CORNER` runs of the testbench named beside them on commit f22204d's circuit (cmp with decide=1 and no mismatch), and the slice rows come from the slice testbench with 25 transistors at 3:1 and 0.32 V with its outputs held at 0.70, 0.75 and 0.80 V at every corner. The clock generator's lines are those of the slice row, seen from the clock generator's supply, and the comparator runs at 4 MHz of strobes, as at 20 uA. The controller and conv rows are from the CI run of commit dfa265c: conv draws from VOUT the charge that the synthesised controller takes on transistors for each strobe and each changed bit at that corner (benches/ctrl_draw.spice), so its efficiency counts every block that runs from VOUT. On the ctrl testbench's own decision pattern the controller draws 0.388, 0.324 and 0.589 uW; at 20 uA most strobes fire or clear three or four group enables, so conv's activity costs about twice that. The feedback divider's string (about 40 nW at tt from its 14.4 MOhm), the stopped ring and pump, and the leakage of the resting slices are not measured by their testbenches and are not in the table, but conv counts them.
 
-Against the plan, the fixed draw from VOUT exceeds 0.7 uW at tt by more than twice, mostly in the controller, and the slice reaches 66% per firing only at fast_hot. The conv figure leaves the controller's core out, because the co-simulated controller draws nothing, so the IP's efficiency at this point is about the conv figure times 15/(15 + P), with P the controller's draw in uW, which is 4.0, 3.3 and 5.3 points lower at tt, slow_cold and fast_hot. On that estimate the IP misses the 60% of the specification at slow_cold and fast_hot, which is the case that the project rows of W10 are meant to catch, and those rows are not built while the controller is over its bound.
+Against the plan, the fixed draw from VOUT exceeds 0.7 uW at every corner, with the controller still its largest part, and the slice reaches 66% per firing only at fast_hot. The efficiency of the specification, at least 60%, is met at every corner, by 0.09 points at the closest (fast_hot).

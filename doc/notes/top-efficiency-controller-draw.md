@@ -19,5 +19,8 @@ Figures from `signoff sim signoff/weald.toml conv --corner CORNER --at vin=0.32 
 | Sixteen-flop controller | 1.44 uW at tt | 59.2% at tt |
 | 1. Five flops, each clocked only at a strobe that changes it (doc/notes/ctrl-power.md) | 0.771, 0.788, 0.887 uW | 61.7, 60.6, 59.85% |
 | 2. As 1, with the feedback divider's string doubled to 14.4 MOhm | 0.788, 0.885 uW | 60.52, 60.09% (slow_cold, fast_hot) |
+| 2, in the CI run of commit dfa265c (taken) | 0.774, 0.788, 0.885 uW | 61.99, 60.52, 60.09%; 70.57, 69.56, 67.57% at 2:1, 0.42 V |
 
 Attempt 1 was run with the draw table of the netlist whose decision delay cells were sg13g2_dlygate4sd1_1. The present netlist uses sg13g2_dlygate4sd2_1, which the ctrl testbench puts 0.003 uW higher. In attempt 1 the ctrl testbench's pattern drew 0.386, 0.321 and 0.587 uW, but conv's activity about twice that, because at 20 uA most strobes fire or clear three or four group enables. At fast_hot 0.13 uW of the draw is leakage. The string of attempt 2 draws 39 and 66 nW at tt and fast_hot in place of 79 and 132 nW, and with 0.9 pF under FB in place of 1.0 pF, FB is within 3.1 mV of two thirds of VOUT 100 ns after EN rises at every corner. The comparator's reference copy follows the divider, and its filter now settles in about 60 us.
+
+Attempt 2 met the row at every corner, so no third attempt was made. The listed misses did not get worse: handoff at slow_cold gave 0.389 V and a PGOOD hold of 0.061 in the CI run of commit dfa265c, as before. noload_input_power went from 2.160 uW to 1.798 uW (met), but in the CI run of commit dfa265c its 28 us run ended before the thirteenth firing and gave no figure: the fifth firing came at 21.78 us, with VOUT first sinking to 0.736 V, against 13.78 us before the divider was doubled. The cause of that slower start was not traced. The testbench now runs to 50 us, and a copy of it run by ngspice gave the thirteenth firing at 30.78 us.
